@@ -15,12 +15,12 @@ C {iopin.sym} -400 -190 0 0 {name=p8 lab=REF_CLASS_AB}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -400 -130 0 0 {name=p10 lab=VSS}
 T {IBIAS DIODE AND REFERENCE MIRRORS} 0 -60 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 W=10 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 W=10 L=2 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l_M0_D sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} -20 0 0 0 {name=l_M0_G sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 20 30 0 1 {name=l_M0_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l_M0_B sig_type=std_logic lab=VSS}
-T {IBIAS diode, 10 uA, long for output resistance of the copies} 90 -10 0 0 0.18 0.18 {}
+T {IBIAS diode, 10 uA, fingers as wide as each copy} 90 -10 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M1 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l_M1_D sig_type=std_logic lab=REF_INPUT}
 C {lab_pin.sym} 500 0 0 0 {name=l_M1_G sig_type=std_logic lab=NGATE}

@@ -20,7 +20,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l_M1_G sig_type=std_logic lab=DRIVE_P}
 C {lab_pin.sym} 20 -30 0 1 {name=l_M1_S sig_type=std_logic lab=GATE_P}
 C {lab_pin.sym} 20 0 0 1 {name=l_M1_B sig_type=std_logic lab=GATE_P}
 T {own n-well tied to the source for unity gain, weak inversion at 10 uA} 90 -10 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=M2 W=20 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=M2 W=20 L=1 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 30 0 1 {name=l_M2_D sig_type=std_logic lab=GATE_P}
 C {lab_pin.sym} 500 0 0 0 {name=l_M2_G sig_type=std_logic lab=REF_FOLLOW_P}
 C {lab_pin.sym} 540 -30 0 1 {name=l_M2_S sig_type=std_logic lab=VDD}
@@ -39,7 +39,7 @@ C {lab_pin.sym} -20 360 0 0 {name=l_M4_G sig_type=std_logic lab=DRIVE_N}
 C {lab_pin.sym} 20 390 0 1 {name=l_M4_S sig_type=std_logic lab=GATE_N}
 C {lab_pin.sym} 20 360 0 1 {name=l_M4_B sig_type=std_logic lab=GATE_N}
 T {own p-well in deep n-well tied to the source, weak inversion at 10 uA} 90 350 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 360 0 0 {name=M5 W=10 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 360 0 0 {name=M5 W=10 L=2 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 330 0 1 {name=l_M5_D sig_type=std_logic lab=GATE_N}
 C {lab_pin.sym} 500 360 0 0 {name=l_M5_G sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 540 390 0 1 {name=l_M5_S sig_type=std_logic lab=VSS}
