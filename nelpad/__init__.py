@@ -10,7 +10,7 @@ class MeasurementError(Exception):
 
 
 def require_unit_source(path, vectors, node):
-    # An AC stimulus of magnitude 1 and zero phase; a swapped sign or a wrong node shows up here.
+    # A swapped sign, a stimulus on another node or none at all fails here.
     values = vectors[node]
     wrong = np.flatnonzero(np.abs(values - 1) > 0.01)
     if wrong.size:
@@ -28,5 +28,4 @@ def command(report):
     try:
         report(Path(directory))
     except MeasurementError as error:
-        sys.stdout.flush()
         sys.exit(f"error: {error}")

@@ -52,13 +52,12 @@ def describe(point):
 
 
 def report(directory):
-    value, point = worst_peaking(directory, BINDING)
-    print(f"peaking_db = {value:.3f}")
-    print(f"worst up to 150 pF: {describe(point)}")
-
-    value, point = worst_peaking(directory, STRETCH)
-    print(f"peaking_1n_db = {value:.3f}")
-    print(f"worst up to 1 nF: {describe(point)}")
+    binding = worst_peaking(directory, BINDING)
+    stretch = worst_peaking(directory, STRETCH)
+    print(f"peaking_db = {binding[0]:.3f}")
+    print(f"worst up to 150 pF: {describe(binding[1])}")
+    print(f"peaking_1n_db = {stretch[0]:.3f}")
+    print(f"worst up to 1 nF: {describe(stretch[1])}")
 
 
 if __name__ == "__main__":

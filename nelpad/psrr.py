@@ -37,12 +37,13 @@ def rejections(directory, supply, at):
 
 
 def report(directory):
+    lines = []
     for supply in ("vdd", "vss"):
         for suffix, at, label in FIGURES:
             results = rejections(directory, supply, at)
             worst = int(np.argmin(results))
-            print(f"psrr_{supply}_{suffix} = {results[worst]:.3f}")
-            print(f"worst {supply} at {label}: {LOADS[worst]}")
+            lines += [f"psrr_{supply}_{suffix} = {results[worst]:.3f}", f"worst {supply} at {label}: {LOADS[worst]}"]
+    print("\n".join(lines))
 
 
 if __name__ == "__main__":

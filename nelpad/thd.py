@@ -34,8 +34,8 @@ def measure(path):
     vectors = read_vectors(path, ["time", "v(pad)", "v(src)"])
     time = vectors["time"].real
     try:
-        source = harmonics(time, vectors["v(src)"].real)
-        if np.argmax(source[1:]) != 0:
+        source = harmonics(time, vectors["v(src)"].real) ** 2
+        if source[1] <= 0.9 * source[1:].sum():
             raise MeasurementError(f"v(src) is not a {FREQUENCY / 1e3:g} kHz sine")
         return thd(time, vectors["v(pad)"].real), harmonics(time, vectors["v(pad)"].real)[1]
     except MeasurementError as error:

@@ -15,7 +15,7 @@ ROOT = Path(__file__).parents[1]
 CASES = tomllib.loads((ROOT / "tests/cases/peaking.toml").read_text())
 
 
-def lowpass(q, binary=True):
+def lowpass(q):
     decades = np.log10(CASES["stop_hz"] / CASES["start_hz"])
     frequency = np.geomspace(CASES["start_hz"], CASES["stop_hz"], int(decades * CASES["points_per_decade"]) + 1)
     s = 1j * frequency / CASES["natural_hz"]
@@ -23,9 +23,7 @@ def lowpass(q, binary=True):
 
 
 def write_point(directory, point, q, binary=True):
-    path = directory / "peaking_{}_{:02d}_{}.raw".format(*point)
-    write(path, "AC Analysis", lowpass(q), binary=binary)
-    return path
+    write(directory / "peaking_{}_{:02d}_{}.raw".format(*point), "AC Analysis", lowpass(q), binary)
 
 
 def write_grid(directory, raised=()):

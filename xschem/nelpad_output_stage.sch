@@ -90,7 +90,7 @@ C {lab_pin.sym} 1580 850 0 1 {name=l_M10_D sig_type=std_logic lab=SENSE_REF}
 C {lab_pin.sym} 1540 880 0 0 {name=l_M10_G sig_type=std_logic lab=SENSE_REF}
 C {lab_pin.sym} 1580 910 0 1 {name=l_M10_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 880 0 1 {name=l_M10_B sig_type=std_logic lab=VSS}
-T {reference diode, sets Iq at 96 times 2 uA} 1650 870 0 0 0.18 0.18 {}
+T {reference diode, matched to M4 and M8} 1650 870 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=M11 W=3.4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l_M11_D sig_type=std_logic lab=SENSE_REF}
 C {lab_pin.sym} -20 1040 0 0 {name=l_M11_G sig_type=std_logic lab=REF_CLASS_AB}

@@ -1,11 +1,11 @@
-# Second-order low-pass responses H = 1 / (1 + s / (q w0) + (s / w0)^2) with w0 = 2 pi natural_hz.
-# Above q = 1/sqrt(2) the peak of |H| is q / sqrt(1 - 1 / (4 q^2)), and below it there is none.
 start_hz = 1e3
 stop_hz = 1e8
 points_per_decade = 50
 natural_hz = 2e6
 tolerance_db = 0.05
 
+# Second-order low-pass responses H = 1 / (1 + s / (q w0) + (s / w0)^2) with w0 = 2 pi natural_hz.
+# Above q = 1/sqrt(2) the peak of |H| is q / sqrt(1 - 1 / (4 q^2)), and below it there is none.
 [[lowpass]]
 q = 0.5
 peaking_db = 0.0

@@ -1,11 +1,11 @@
-# The signal gain is flat, and each supply gain rises 20 dB a decade from its value at 10 kHz,
-# so the rejection falls 20 dB a decade. Gains are listed for load 0 (unloaded) and load 1
-# (5 kOhm with 50 pF). The sweep misses both 10 kHz and 1 MHz, so the figures are interpolated.
 start_hz = 13.0
 stop_hz = 1.3e8
 points_per_decade = 10
 tolerance_db = 0.01
 
+# The signal gain is flat, and each supply gain rises 20 dB a decade from its value at 10 kHz,
+# so the rejection falls 20 dB a decade. Gains are listed for load 0 (unloaded) and load 1
+# (5 kOhm with 50 pF). The sweep misses both 10 kHz and 1 MHz, so the figures are interpolated.
 [[case]]
 name = "known ratio"
 signal_gain = [0.5, 0.5]

@@ -8,7 +8,7 @@ write rc_ac.raw v(pad) v(src)
 set filetype=ascii
 write rc_ac_ascii.raw v(pad) v(src)
 set filetype=binary
-tran 0.5u 500u
+tran 0.5u 400u
 write rc_tran.raw v(pad) v(src)
 set appendwrite
 ac dec 10 1k 1meg

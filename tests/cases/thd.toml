@@ -1,11 +1,11 @@
-# v(pad) = offset + amplitude (sin(w t) + sum of h_n sin(n w t + phase_n)) at 10 kHz, sampled at seeded
-# random steps between min_step and max_step. Harmonics are given as {order = [h_n, phase_n in degrees]}.
 frequency_hz = 1e4
 offset = 0.9
 amplitude = 0.5
 min_step = 1e-8
 max_step = 5e-7
 
+# v(pad) = offset + amplitude (sin(w t) + sum of h_n sin(n w t + phase_n)) at 10 kHz, sampled at seeded
+# random steps between min_step and max_step. Harmonics are given as {order = [h_n, phase_n in degrees]}.
 [[sine]]
 name = "1% third harmonic"
 harmonics = {3 = [0.01, 0.0]}
