@@ -1,0 +1,290 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=IN}
+C {iopin.sym} -400 -260 0 0 {name=p2 lab=FB}
+C {iopin.sym} -400 -220 0 0 {name=p3 lab=DRIVE_N}
+C {iopin.sym} -400 -180 0 0 {name=p4 lab=DRIVE_P}
+C {iopin.sym} -400 -140 0 0 {name=p5 lab=REF_INPUT}
+C {iopin.sym} -400 -100 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -400 -60 0 0 {name=p7 lab=VSS}
+T {REFERENCE AND CASCODE BIAS} 0 -80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 40 0 0 0 {name=M1 W=12 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 -30 0 1 {name=lm1t sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 0 0 0 {name=lm1g sig_type=std_logic lab=REF_INPUT}
+C {lab_pin.sym} 60 30 0 1 {name=lm1b2 sig_type=std_logic lab=REF_INPUT}
+C {lab_pin.sym} 60 0 0 1 {name=lm1k sig_type=std_logic lab=VDD}
+T {reference diode, 2 uA in two copies of the top source} 130 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 40 160 0 0 {name=M2 W=12 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 130 0 1 {name=lm2t sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 160 0 0 {name=lm2g sig_type=std_logic lab=REF_INPUT}
+C {lab_pin.sym} 60 190 0 1 {name=lm2b2 sig_type=std_logic lab=REF_INPUT}
+C {lab_pin.sym} 60 160 0 1 {name=lm2k sig_type=std_logic lab=VDD}
+T {second half of the reference diode} 130 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 40 320 0 0 {name=M3 W=6 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 290 0 1 {name=lm3t sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 320 0 0 {name=lm3g sig_type=std_logic lab=REF_INPUT}
+C {lab_pin.sym} 60 350 0 1 {name=lm3b2 sig_type=std_logic lab=CASC_N}
+C {lab_pin.sym} 60 320 0 1 {name=lm3k sig_type=std_logic lab=VDD}
+T {one finger of the unit, 0.5 uA for the NMOS cascode bias} 130 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 40 480 0 0 {name=M4 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 450 0 1 {name=lm4t sig_type=std_logic lab=CASC_N}
+C {lab_pin.sym} 20 480 0 0 {name=lm4g sig_type=std_logic lab=CASC_N}
+C {lab_pin.sym} 60 510 0 1 {name=lm4b2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 60 480 0 1 {name=lm4k sig_type=std_logic lab=VSS}
+T {0.42/4, so its VGS tops the cascodes' by the 0.11 V the sinks need} 130 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 40 640 0 0 {name=M5 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 610 0 1 {name=lm5t sig_type=std_logic lab=CASC_P}
+C {lab_pin.sym} 20 640 0 0 {name=lm5g sig_type=std_logic lab=CASC_N}
+C {lab_pin.sym} 60 670 0 1 {name=lm5b2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 60 640 0 1 {name=lm5k sig_type=std_logic lab=VSS}
+T {copy of M4, pulls the PMOS cascode bias} 130 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 40 800 0 0 {name=M6 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 770 0 1 {name=lm6t sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 800 0 0 {name=lm6g sig_type=std_logic lab=CASC_P}
+C {lab_pin.sym} 60 830 0 1 {name=lm6b2 sig_type=std_logic lab=CASC_P}
+C {lab_pin.sym} 60 800 0 1 {name=lm6k sig_type=std_logic lab=VDD}
+T {0.42/1, so its VSG tops the cascodes' by 0.08 V at slow and 0.13 V at fast, about 4 UT at each corner} 130 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 40 960 0 0 {name=M7 W=6 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 930 0 1 {name=lm7t sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 960 0 0 {name=lm7g sig_type=std_logic lab=REF_INPUT}
+C {lab_pin.sym} 60 990 0 1 {name=lm7b2 sig_type=std_logic lab=SWITCH_REF}
+C {lab_pin.sym} 60 960 0 1 {name=lm7k sig_type=std_logic lab=VDD}
+T {one finger of the unit, 0.5 uA for the switch reference} 130 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 40 1120 0 0 {name=M8 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 1090 0 1 {name=lm8t sig_type=std_logic lab=SWITCH_REF}
+C {lab_pin.sym} 20 1120 0 0 {name=lm8g sig_type=std_logic lab=SWITCH_REF}
+C {lab_pin.sym} 60 1150 0 1 {name=lm8b2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 60 1120 0 1 {name=lm8k sig_type=std_logic lab=VSS}
+T {1/2 in strong inversion, 0.71 V at slow, inside the range where both pairs work} 130 1110 0 0 0.2 0.2 {}
+T {INPUT PAIRS AND CURRENT SWITCH} 1100 -80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 0 0 0 {name=M10 W=10.6 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 -30 0 1 {name=lm10t sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 0 0 0 {name=lm10g sig_type=std_logic lab=REF_INPUT}
+C {lab_pin.sym} 1160 30 0 1 {name=lm10b2 sig_type=std_logic lab=TAIL_SOURCE}
+C {lab_pin.sym} 1160 0 0 1 {name=lm10k sig_type=std_logic lab=VDD}
+T {tail, 0.5 uA for gm1 near 5 uS at typical} 1230 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 160 0 0 {name=M11 W=2.4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 130 0 1 {name=lm11t sig_type=std_logic lab=TAIL_SOURCE}
+C {lab_pin.sym} 1120 160 0 0 {name=lm11g sig_type=std_logic lab=CASC_P}
+C {lab_pin.sym} 1160 190 0 1 {name=lm11b2 sig_type=std_logic lab=TAIL_P}
+C {lab_pin.sym} 1160 160 0 1 {name=lm11k sig_type=std_logic lab=VDD}
+T {tail cascode, so gm holds while TAIL_P follows the common mode} 1230 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 320 0 0 {name=M12 W=10 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 290 0 1 {name=lm12t sig_type=std_logic lab=TAIL_P}
+C {lab_pin.sym} 1120 320 0 0 {name=lm12g sig_type=std_logic lab=FB}
+C {lab_pin.sym} 1160 350 0 1 {name=lm12b2 sig_type=std_logic lab=FOLD_BOT_FB}
+C {lab_pin.sym} 1160 320 0 1 {name=lm12k sig_type=std_logic lab=TAIL_P}
+T {PMOS pair, FB side, lvt 5/0.35 for gm/Id near 20, fT near 90 MHz and VSG 0.41 V at slow} 1230 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 480 0 0 {name=M13 W=10 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 450 0 1 {name=lm13t sig_type=std_logic lab=TAIL_P}
+C {lab_pin.sym} 1120 480 0 0 {name=lm13g sig_type=std_logic lab=FB}
+C {lab_pin.sym} 1160 510 0 1 {name=lm13b2 sig_type=std_logic lab=FOLD_BOT_FB}
+C {lab_pin.sym} 1160 480 0 1 {name=lm13k sig_type=std_logic lab=TAIL_P}
+T {second copy, so the FB side matches both IN halves} 1230 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 640 0 0 {name=M14 W=10 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 610 0 1 {name=lm14t sig_type=std_logic lab=TAIL_P}
+C {lab_pin.sym} 1120 640 0 0 {name=lm14g sig_type=std_logic lab=IN}
+C {lab_pin.sym} 1160 670 0 1 {name=lm14b2 sig_type=std_logic lab=FOLD_BOT_N}
+C {lab_pin.sym} 1160 640 0 1 {name=lm14k sig_type=std_logic lab=TAIL_P}
+T {IN device, half for DRIVE_N} 1230 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 800 0 0 {name=M15 W=10 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 770 0 1 {name=lm15t sig_type=std_logic lab=TAIL_P}
+C {lab_pin.sym} 1120 800 0 0 {name=lm15g sig_type=std_logic lab=IN}
+C {lab_pin.sym} 1160 830 0 1 {name=lm15b2 sig_type=std_logic lab=FOLD_BOT_P}
+C {lab_pin.sym} 1160 800 0 1 {name=lm15k sig_type=std_logic lab=TAIL_P}
+T {IN device, half for DRIVE_P} 1230 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 960 0 0 {name=M16 W=40 L=0.18 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 930 0 1 {name=lm16t sig_type=std_logic lab=TAIL_P}
+C {lab_pin.sym} 1120 960 0 0 {name=lm16g sig_type=std_logic lab=SWITCH_REF}
+C {lab_pin.sym} 1160 990 0 1 {name=lm16b2 sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 1160 960 0 1 {name=lm16k sig_type=std_logic lab=TAIL_P}
+T {current switch, as wide as the pair, takes the tail once the common mode passes SWITCH_REF} 1230 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 1120 0 0 {name=M17 W=8 L=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 1090 0 1 {name=lm17t sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 1120 1120 0 0 {name=lm17g sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 1160 1150 0 1 {name=lm17b2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1160 1120 0 1 {name=lm17k sig_type=std_logic lab=VSS}
+T {switch diode, five fingers, long so the copy holds over the TAIL_N swing} 1230 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 1280 0 0 {name=M18 W=5 L=4 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 1250 0 1 {name=lm18t sig_type=std_logic lab=TAIL_N}
+C {lab_pin.sym} 1120 1280 0 0 {name=lm18g sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 1160 1310 0 1 {name=lm18b2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1160 1280 0 1 {name=lm18k sig_type=std_logic lab=VSS}
+T {four fingers of five, the gm/Id ratio of the PMOS and NMOS pairs} 1230 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 1440 0 0 {name=M19 W=2.5 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1160 1410 0 1 {name=lm19t sig_type=std_logic lab=FOLD_TOP_FB}
+C {lab_pin.sym} 1120 1440 0 0 {name=lm19g sig_type=std_logic lab=FB}
+C {lab_pin.sym} 1160 1470 0 1 {name=lm19b2 sig_type=std_logic lab=TAIL_N}
+C {lab_pin.sym} 1160 1440 0 1 {name=lm19k sig_type=std_logic lab=TAIL_N}
+T {NMOS pair, FB side, 2.5/0.35 for fT near 130 MHz, body at the tail in its own p-well} 1230 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 1600 0 0 {name=M20 W=2.5 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1160 1570 0 1 {name=lm20t sig_type=std_logic lab=FOLD_TOP_FB}
+C {lab_pin.sym} 1120 1600 0 0 {name=lm20g sig_type=std_logic lab=FB}
+C {lab_pin.sym} 1160 1630 0 1 {name=lm20b2 sig_type=std_logic lab=TAIL_N}
+C {lab_pin.sym} 1160 1600 0 1 {name=lm20k sig_type=std_logic lab=TAIL_N}
+T {second copy, so the FB side matches both IN halves} 1230 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 1760 0 0 {name=M21 W=2.5 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1160 1730 0 1 {name=lm21t sig_type=std_logic lab=FOLD_TOP_N}
+C {lab_pin.sym} 1120 1760 0 0 {name=lm21g sig_type=std_logic lab=IN}
+C {lab_pin.sym} 1160 1790 0 1 {name=lm21b2 sig_type=std_logic lab=TAIL_N}
+C {lab_pin.sym} 1160 1760 0 1 {name=lm21k sig_type=std_logic lab=TAIL_N}
+T {IN device, half for DRIVE_N} 1230 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 1920 0 0 {name=M22 W=2.5 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1160 1890 0 1 {name=lm22t sig_type=std_logic lab=FOLD_TOP_P}
+C {lab_pin.sym} 1120 1920 0 0 {name=lm22g sig_type=std_logic lab=IN}
+C {lab_pin.sym} 1160 1950 0 1 {name=lm22b2 sig_type=std_logic lab=TAIL_N}
+C {lab_pin.sym} 1160 1920 0 1 {name=lm22k sig_type=std_logic lab=TAIL_N}
+T {IN device, half for DRIVE_P} 1230 1910 0 0 0.2 0.2 {}
+T {FOLDED CASCODE} 2300 -80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 0 0 0 {name=M30 W=12 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2360 -30 0 1 {name=lm30t sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 0 0 0 {name=lm30g sig_type=std_logic lab=REF_INPUT}
+C {lab_pin.sym} 2360 30 0 1 {name=lm30b2 sig_type=std_logic lab=FOLD_TOP_FB}
+C {lab_pin.sym} 2360 0 0 1 {name=lm30k sig_type=std_logic lab=VDD}
+T {top source, FB side, 1 uA unit at 0.1 V} 2430 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 160 0 0 {name=M31 W=12 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2360 130 0 1 {name=lm31t sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 160 0 0 {name=lm31g sig_type=std_logic lab=REF_INPUT}
+C {lab_pin.sym} 2360 190 0 1 {name=lm31b2 sig_type=std_logic lab=FOLD_TOP_FB}
+C {lab_pin.sym} 2360 160 0 1 {name=lm31k sig_type=std_logic lab=VDD}
+T {top source, FB side, 1 uA unit at 0.1 V} 2430 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 320 0 0 {name=M32 W=12 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2360 290 0 1 {name=lm32t sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 320 0 0 {name=lm32g sig_type=std_logic lab=REF_INPUT}
+C {lab_pin.sym} 2360 350 0 1 {name=lm32b2 sig_type=std_logic lab=FOLD_TOP_N}
+C {lab_pin.sym} 2360 320 0 1 {name=lm32k sig_type=std_logic lab=VDD}
+T {top source, DRIVE_N, 1 uA unit at 0.1 V} 2430 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 480 0 0 {name=M33 W=12 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2360 450 0 1 {name=lm33t sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 480 0 0 {name=lm33g sig_type=std_logic lab=REF_INPUT}
+C {lab_pin.sym} 2360 510 0 1 {name=lm33b2 sig_type=std_logic lab=FOLD_TOP_P}
+C {lab_pin.sym} 2360 480 0 1 {name=lm33k sig_type=std_logic lab=VDD}
+T {top source, DRIVE_P, 1 uA unit at 0.1 V} 2430 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 640 0 0 {name=M34 W=4 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2360 610 0 1 {name=lm34t sig_type=std_logic lab=FOLD_TOP_FB}
+C {lab_pin.sym} 2320 640 0 0 {name=lm34g sig_type=std_logic lab=CASC_P}
+C {lab_pin.sym} 2360 670 0 1 {name=lm34b2 sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} 2360 640 0 1 {name=lm34k sig_type=std_logic lab=VDD}
+T {top cascode, FB side, 4/0.5} 2430 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 800 0 0 {name=M35 W=4 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2360 770 0 1 {name=lm35t sig_type=std_logic lab=FOLD_TOP_FB}
+C {lab_pin.sym} 2320 800 0 0 {name=lm35g sig_type=std_logic lab=CASC_P}
+C {lab_pin.sym} 2360 830 0 1 {name=lm35b2 sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} 2360 800 0 1 {name=lm35k sig_type=std_logic lab=VDD}
+T {top cascode, FB side, 4/0.5} 2430 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 960 0 0 {name=M36 W=4 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2360 930 0 1 {name=lm36t sig_type=std_logic lab=FOLD_TOP_N}
+C {lab_pin.sym} 2320 960 0 0 {name=lm36g sig_type=std_logic lab=CASC_P}
+C {lab_pin.sym} 2360 990 0 1 {name=lm36b2 sig_type=std_logic lab=DRIVE_N}
+C {lab_pin.sym} 2360 960 0 1 {name=lm36k sig_type=std_logic lab=VDD}
+T {top cascode, 4/0.5, small for the folding pole} 2430 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 1120 0 0 {name=M37 W=4 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2360 1090 0 1 {name=lm37t sig_type=std_logic lab=FOLD_TOP_P}
+C {lab_pin.sym} 2320 1120 0 0 {name=lm37g sig_type=std_logic lab=CASC_P}
+C {lab_pin.sym} 2360 1150 0 1 {name=lm37b2 sig_type=std_logic lab=DRIVE_P}
+C {lab_pin.sym} 2360 1120 0 1 {name=lm37k sig_type=std_logic lab=VDD}
+T {top cascode, 4/0.5, small for the folding pole} 2430 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 1280 0 0 {name=M38 W=2 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2360 1250 0 1 {name=lm38t sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} 2320 1280 0 0 {name=lm38g sig_type=std_logic lab=CASC_N}
+C {lab_pin.sym} 2360 1310 0 1 {name=lm38b2 sig_type=std_logic lab=FOLD_BOT_FB}
+C {lab_pin.sym} 2360 1280 0 1 {name=lm38k sig_type=std_logic lab=VSS}
+T {bottom cascode, FB side, 2/1} 2430 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 1440 0 0 {name=M39 W=2 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2360 1410 0 1 {name=lm39t sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} 2320 1440 0 0 {name=lm39g sig_type=std_logic lab=CASC_N}
+C {lab_pin.sym} 2360 1470 0 1 {name=lm39b2 sig_type=std_logic lab=FOLD_BOT_FB}
+C {lab_pin.sym} 2360 1440 0 1 {name=lm39k sig_type=std_logic lab=VSS}
+T {bottom cascode, FB side, 2/1} 2430 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 1600 0 0 {name=M40 W=2 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2360 1570 0 1 {name=lm40t sig_type=std_logic lab=DRIVE_N}
+C {lab_pin.sym} 2320 1600 0 0 {name=lm40g sig_type=std_logic lab=CASC_N}
+C {lab_pin.sym} 2360 1630 0 1 {name=lm40b2 sig_type=std_logic lab=FOLD_BOT_N}
+C {lab_pin.sym} 2360 1600 0 1 {name=lm40k sig_type=std_logic lab=VSS}
+T {bottom cascode, 2/1, long for output resistance at the low end of the drive range} 2430 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 1760 0 0 {name=M41 W=2 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2360 1730 0 1 {name=lm41t sig_type=std_logic lab=DRIVE_P}
+C {lab_pin.sym} 2320 1760 0 0 {name=lm41g sig_type=std_logic lab=CASC_N}
+C {lab_pin.sym} 2360 1790 0 1 {name=lm41b2 sig_type=std_logic lab=FOLD_BOT_P}
+C {lab_pin.sym} 2360 1760 0 1 {name=lm41k sig_type=std_logic lab=VSS}
+T {bottom cascode, 2/1, long for output resistance at the low end of the drive range} 2430 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 1920 0 0 {name=M42 W=2 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2360 1890 0 1 {name=lm42t sig_type=std_logic lab=FOLD_BOT_FB}
+C {lab_pin.sym} 2320 1920 0 0 {name=lm42g sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} 2360 1950 0 1 {name=lm42b2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2360 1920 0 1 {name=lm42k sig_type=std_logic lab=VSS}
+T {mirror input, FB side, 2/0.5 for the mirror pole} 2430 1910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 2080 0 0 {name=M43 W=2 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2360 2050 0 1 {name=lm43t sig_type=std_logic lab=FOLD_BOT_FB}
+C {lab_pin.sym} 2320 2080 0 0 {name=lm43g sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} 2360 2110 0 1 {name=lm43b2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2360 2080 0 1 {name=lm43k sig_type=std_logic lab=VSS}
+T {mirror input, FB side, 2/0.5 for the mirror pole} 2430 2070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 2240 0 0 {name=M44 W=2 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2360 2210 0 1 {name=lm44t sig_type=std_logic lab=FOLD_BOT_N}
+C {lab_pin.sym} 2320 2240 0 0 {name=lm44g sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} 2360 2270 0 1 {name=lm44b2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2360 2240 0 1 {name=lm44k sig_type=std_logic lab=VSS}
+T {half of the mirror current to DRIVE_N} 2430 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 2400 0 0 {name=M45 W=2 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2360 2370 0 1 {name=lm45t sig_type=std_logic lab=FOLD_BOT_P}
+C {lab_pin.sym} 2320 2400 0 0 {name=lm45g sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} 2360 2430 0 1 {name=lm45b2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2360 2400 0 1 {name=lm45k sig_type=std_logic lab=VSS}
+T {half of the mirror current to DRIVE_P} 2430 2390 0 0 0.2 0.2 {}
+T {WIRE LOADS} 3700 -380 0 0 0.3 0.3 {}
+C {devices/capa.sym} 3700 -300 0 0 {name=C1 m=1 value=20f}
+C {lab_pin.sym} 3700 -330 0 0 {name=lc1p sig_type=std_logic lab=IN}
+C {lab_pin.sym} 3700 -270 0 0 {name=lc1m sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4020 -300 0 0 {name=C3 m=1 value=20f}
+C {lab_pin.sym} 4020 -330 0 0 {name=lc3p sig_type=std_logic lab=DRIVE_N}
+C {lab_pin.sym} 4020 -270 0 0 {name=lc3m sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4180 -300 0 0 {name=C4 m=1 value=20f}
+C {lab_pin.sym} 4180 -330 0 0 {name=lc4p sig_type=std_logic lab=DRIVE_P}
+C {lab_pin.sym} 4180 -270 0 0 {name=lc4m sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4500 -300 0 0 {name=C6 m=1 value=2f}
+C {lab_pin.sym} 4500 -330 0 0 {name=lc6p sig_type=std_logic lab=CASC_N}
+C {lab_pin.sym} 4500 -270 0 0 {name=lc6m sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3700 -160 0 0 {name=C7 m=1 value=2f}
+C {lab_pin.sym} 3700 -190 0 0 {name=lc7p sig_type=std_logic lab=CASC_P}
+C {lab_pin.sym} 3700 -130 0 0 {name=lc7m sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3860 -160 0 0 {name=C8 m=1 value=2f}
+C {lab_pin.sym} 3860 -190 0 0 {name=lc8p sig_type=std_logic lab=FOLD_BOT_FB}
+C {lab_pin.sym} 3860 -130 0 0 {name=lc8m sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4020 -160 0 0 {name=C9 m=1 value=2f}
+C {lab_pin.sym} 4020 -190 0 0 {name=lc9p sig_type=std_logic lab=FOLD_BOT_N}
+C {lab_pin.sym} 4020 -130 0 0 {name=lc9m sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4180 -160 0 0 {name=C10 m=1 value=2f}
+C {lab_pin.sym} 4180 -190 0 0 {name=lc10p sig_type=std_logic lab=FOLD_BOT_P}
+C {lab_pin.sym} 4180 -130 0 0 {name=lc10m sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4340 -160 0 0 {name=C11 m=1 value=2f}
+C {lab_pin.sym} 4340 -190 0 0 {name=lc11p sig_type=std_logic lab=FOLD_TOP_FB}
+C {lab_pin.sym} 4340 -130 0 0 {name=lc11m sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4500 -160 0 0 {name=C12 m=1 value=2f}
+C {lab_pin.sym} 4500 -190 0 0 {name=lc12p sig_type=std_logic lab=FOLD_TOP_N}
+C {lab_pin.sym} 4500 -130 0 0 {name=lc12m sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3700 -20 0 0 {name=C13 m=1 value=2f}
+C {lab_pin.sym} 3700 -50 0 0 {name=lc13p sig_type=std_logic lab=FOLD_TOP_P}
+C {lab_pin.sym} 3700 10 0 0 {name=lc13m sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3860 -20 0 0 {name=C14 m=1 value=2f}
+C {lab_pin.sym} 3860 -50 0 0 {name=lc14p sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} 3860 10 0 0 {name=lc14m sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4020 -20 0 0 {name=C15 m=1 value=2f}
+C {lab_pin.sym} 4020 -50 0 0 {name=lc15p sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 4020 10 0 0 {name=lc15m sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4180 -20 0 0 {name=C16 m=1 value=2f}
+C {lab_pin.sym} 4180 -50 0 0 {name=lc16p sig_type=std_logic lab=SWITCH_REF}
+C {lab_pin.sym} 4180 10 0 0 {name=lc16m sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4340 -20 0 0 {name=C17 m=1 value=2f}
+C {lab_pin.sym} 4340 -50 0 0 {name=lc17p sig_type=std_logic lab=TAIL_N}
+C {lab_pin.sym} 4340 10 0 0 {name=lc17m sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4500 -20 0 0 {name=C18 m=1 value=2f}
+C {lab_pin.sym} 4500 -50 0 0 {name=lc18p sig_type=std_logic lab=TAIL_P}
+C {lab_pin.sym} 4500 10 0 0 {name=lc18m sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3700 120 0 0 {name=C19 m=1 value=2f}
+C {lab_pin.sym} 3700 90 0 0 {name=lc19p sig_type=std_logic lab=TAIL_SOURCE}
+C {lab_pin.sym} 3700 150 0 0 {name=lc19m sig_type=std_logic lab=VSS}

@@ -1,0 +1,328 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {BIAS FROM REF_PARALLEL} -100 -200 0 0 0.4 0.4 {}
+T {INPUT PAIRS AND CURRENT SWITCH} 600 -200 0 0 0.4 0.4 {}
+T {FOLDED CASCODE AND INTEGRATOR} 1300 -200 0 0 0.4 0.4 {}
+T {OUTPUT TRANSCONDUCTOR} 2000 -200 0 0 0.4 0.4 {}
+C {iopin.sym} -600 0 0 0 {name=p1 lab=IN}
+C {iopin.sym} -600 40 0 0 {name=p2 lab=FB}
+C {iopin.sym} -600 80 0 0 {name=p3 lab=DRIVE_N}
+C {iopin.sym} -600 120 0 0 {name=p4 lab=DRIVE_P}
+C {iopin.sym} -600 160 0 0 {name=p5 lab=REF_PARALLEL}
+C {iopin.sym} -600 200 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -600 240 0 0 {name=p7 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=32 L=1 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=REF_PARALLEL}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=REF_PARALLEL}
+C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
+T {reference diode, 2 uA, wide for a low saturation voltage} 60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M2 W=16 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 230 0 1 {name=l5 sig_type=std_logic lab=TAIL_P}
+C {lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=REF_PARALLEL}
+C {lab_pin.sym} 20 170 0 1 {name=l7 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 200 0 1 {name=l8 sig_type=std_logic lab=VDD}
+T {input tail, 1 uA} 60 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M3 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 430 0 1 {name=l9 sig_type=std_logic lab=BIAS_N}
+C {lab_pin.sym} -20 400 0 0 {name=l10 sig_type=std_logic lab=REF_PARALLEL}
+C {lab_pin.sym} 20 370 0 1 {name=l11 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 400 0 1 {name=l12 sig_type=std_logic lab=VDD}
+T {0.25 uA into BIAS_N} 60 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M4 W=2.5 L=16 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l13 sig_type=std_logic lab=BIAS_N}
+C {lab_pin.sym} -20 600 0 0 {name=l14 sig_type=std_logic lab=BIAS_N}
+C {lab_pin.sym} 20 630 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 600 0 1 {name=l16 sig_type=std_logic lab=VSS}
+T {0.05 uA a finger, long for the sinks' output resistance} 60 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M5 W=2.5 L=16 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l17 sig_type=std_logic lab=BIAS_FOLD}
+C {lab_pin.sym} -20 800 0 0 {name=l18 sig_type=std_logic lab=BIAS_N}
+C {lab_pin.sym} 20 830 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 800 0 1 {name=l20 sig_type=std_logic lab=VSS}
+T {0.25 uA} 60 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M6 W=1 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1030 0 1 {name=l21 sig_type=std_logic lab=BIAS_FOLD}
+C {lab_pin.sym} -20 1000 0 0 {name=l22 sig_type=std_logic lab=BIAS_FOLD}
+C {lab_pin.sym} 20 970 0 1 {name=l23 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1000 0 1 {name=l24 sig_type=std_logic lab=VDD}
+T {strong inversion, sets the fold sources} 60 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M7 W=2.5 L=16 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l25 sig_type=std_logic lab=CASC_P}
+C {lab_pin.sym} -20 1200 0 0 {name=l26 sig_type=std_logic lab=BIAS_N}
+C {lab_pin.sym} 20 1230 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1200 0 1 {name=l28 sig_type=std_logic lab=VSS}
+T {0.25 uA} 60 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M8 W=0.5 L=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1430 0 1 {name=l29 sig_type=std_logic lab=CASC_P}
+C {lab_pin.sym} -20 1400 0 0 {name=l30 sig_type=std_logic lab=CASC_P}
+C {lab_pin.sym} 20 1370 0 1 {name=l31 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1400 0 1 {name=l32 sig_type=std_logic lab=VDD}
+T {narrow, leaves 0.35 V across the fold sources} 60 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M9 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1630 0 1 {name=l33 sig_type=std_logic lab=CASC_N}
+C {lab_pin.sym} -20 1600 0 0 {name=l34 sig_type=std_logic lab=REF_PARALLEL}
+C {lab_pin.sym} 20 1570 0 1 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1600 0 1 {name=l36 sig_type=std_logic lab=VDD}
+T {0.25 uA} 60 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=M10 W=0.5 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=l37 sig_type=std_logic lab=CASC_N}
+C {lab_pin.sym} -20 1800 0 0 {name=l38 sig_type=std_logic lab=CASC_N}
+C {lab_pin.sym} 20 1830 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1800 0 1 {name=l40 sig_type=std_logic lab=VSS}
+T {regular threshold against the lvt cascode, leaves 0.3 V across the mirror} 60 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=M11 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2030 0 1 {name=l41 sig_type=std_logic lab=SWITCH_REF}
+C {lab_pin.sym} -20 2000 0 0 {name=l42 sig_type=std_logic lab=REF_PARALLEL}
+C {lab_pin.sym} 20 1970 0 1 {name=l43 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 2000 0 1 {name=l44 sig_type=std_logic lab=VDD}
+T {0.25 uA} 60 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=M12 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=l45 sig_type=std_logic lab=SWITCH_REF}
+C {lab_pin.sym} -20 2200 0 0 {name=l46 sig_type=std_logic lab=SWITCH_REF}
+C {lab_pin.sym} 20 2230 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 2200 0 1 {name=l48 sig_type=std_logic lab=VSS}
+T {switch point 0.59 V, 0.66 V at slow} 60 2190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=M13 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2430 0 1 {name=l49 sig_type=std_logic lab=X_REF}
+C {lab_pin.sym} -20 2400 0 0 {name=l50 sig_type=std_logic lab=REF_PARALLEL}
+C {lab_pin.sym} 20 2370 0 1 {name=l51 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 2400 0 1 {name=l52 sig_type=std_logic lab=VDD}
+T {0.25 uA} 60 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2600 0 0 {name=M14 W=0.5 L=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 1 {name=l53 sig_type=std_logic lab=X_REF}
+C {lab_pin.sym} -20 2600 0 0 {name=l54 sig_type=std_logic lab=X_REF}
+C {lab_pin.sym} 20 2630 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 2600 0 1 {name=l56 sig_type=std_logic lab=VSS}
+T {sets the level of X, 0.66 V} 60 2590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2800 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 2770 0 1 {name=l57 sig_type=std_logic lab=X_REF}
+C {lab_pin.sym} 0 2830 0 1 {name=l58 sig_type=std_logic lab=VSS}
+T {keeps the input pair's signal off X_REF} 60 2790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=M15 W=150 L=0.2 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 30 0 1 {name=l59 sig_type=std_logic lab=BOTTOM_R}
+C {lab_pin.sym} 680 0 0 0 {name=l60 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 720 -30 0 1 {name=l61 sig_type=std_logic lab=TAIL_P}
+C {lab_pin.sym} 720 0 0 1 {name=l62 sig_type=std_logic lab=TAIL_P}
+T {30 um2 for offset, short for headroom, own well} 760 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 200 0 0 {name=M16 W=150 L=0.2 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 230 0 1 {name=l63 sig_type=std_logic lab=BOTTOM_L}
+C {lab_pin.sym} 680 200 0 0 {name=l64 sig_type=std_logic lab=FB}
+C {lab_pin.sym} 720 170 0 1 {name=l65 sig_type=std_logic lab=TAIL_P}
+C {lab_pin.sym} 720 200 0 1 {name=l66 sig_type=std_logic lab=TAIL_P}
+T {30 um2 for offset, short for headroom, own well} 760 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 400 0 0 {name=M17 W=30 L=0.2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 430 0 1 {name=l67 sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 680 400 0 0 {name=l68 sig_type=std_logic lab=SWITCH_REF}
+C {lab_pin.sym} 720 370 0 1 {name=l69 sig_type=std_logic lab=TAIL_P}
+C {lab_pin.sym} 720 400 0 1 {name=l70 sig_type=std_logic lab=TAIL_P}
+T {current switch, takes the tail above SWITCH_REF} 760 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 600 0 0 {name=M18 W=8 L=6 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 570 0 1 {name=l71 sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 680 600 0 0 {name=l72 sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 720 630 0 1 {name=l73 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 600 0 1 {name=l74 sig_type=std_logic lab=VSS}
+T {switched tail in} 760 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 800 0 0 {name=M19 W=6 L=6 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 770 0 1 {name=l75 sig_type=std_logic lab=TAIL_N}
+C {lab_pin.sym} 680 800 0 0 {name=l76 sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 720 830 0 1 {name=l77 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 800 0 1 {name=l78 sig_type=std_logic lab=VSS}
+T {0.75 of the tail, evens the gm of both pairs, long so it holds over common mode} 760 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1000 0 0 {name=M20 W=15 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 970 0 1 {name=l79 sig_type=std_logic lab=TOP_R}
+C {lab_pin.sym} 680 1000 0 0 {name=l80 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 720 1030 0 1 {name=l81 sig_type=std_logic lab=TAIL_N}
+C {lab_pin.sym} 720 1000 0 1 {name=l82 sig_type=std_logic lab=VSS}
+T {30 um2 for offset} 760 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1200 0 0 {name=M21 W=15 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 1170 0 1 {name=l83 sig_type=std_logic lab=TOP_L}
+C {lab_pin.sym} 680 1200 0 0 {name=l84 sig_type=std_logic lab=FB}
+C {lab_pin.sym} 720 1230 0 1 {name=l85 sig_type=std_logic lab=TAIL_N}
+C {lab_pin.sym} 720 1200 0 1 {name=l86 sig_type=std_logic lab=VSS}
+T {30 um2 for offset} 760 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M22 W=3.2 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 30 0 1 {name=l87 sig_type=std_logic lab=TOP_L}
+C {lab_pin.sym} 1380 0 0 0 {name=l88 sig_type=std_logic lab=BIAS_FOLD}
+C {lab_pin.sym} 1420 -30 0 1 {name=l89 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 0 0 1 {name=l90 sig_type=std_logic lab=VDD}
+T {0.6 uA, long for low gm against the pair} 1460 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=M23 W=3.2 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 230 0 1 {name=l91 sig_type=std_logic lab=TOP_R}
+C {lab_pin.sym} 1380 200 0 0 {name=l92 sig_type=std_logic lab=BIAS_FOLD}
+C {lab_pin.sym} 1420 170 0 1 {name=l93 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 200 0 1 {name=l94 sig_type=std_logic lab=VDD}
+T {0.6 uA, long for low gm against the pair} 1460 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 400 0 0 {name=M24 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 430 0 1 {name=l95 sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} 1380 400 0 0 {name=l96 sig_type=std_logic lab=CASC_P}
+C {lab_pin.sym} 1420 370 0 1 {name=l97 sig_type=std_logic lab=TOP_L}
+C {lab_pin.sym} 1420 400 0 1 {name=l98 sig_type=std_logic lab=VDD}
+T {small, keeps TOP_L fast} 1460 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 600 0 0 {name=M25 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 630 0 1 {name=l99 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1380 600 0 0 {name=l100 sig_type=std_logic lab=CASC_P}
+C {lab_pin.sym} 1420 570 0 1 {name=l101 sig_type=std_logic lab=TOP_R}
+C {lab_pin.sym} 1420 600 0 1 {name=l102 sig_type=std_logic lab=VDD}
+T {small, keeps TOP_R fast} 1460 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 800 0 0 {name=M26 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 770 0 1 {name=l103 sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} 1380 800 0 0 {name=l104 sig_type=std_logic lab=CASC_N}
+C {lab_pin.sym} 1420 830 0 1 {name=l105 sig_type=std_logic lab=BOTTOM_L}
+C {lab_pin.sym} 1420 800 0 1 {name=l106 sig_type=std_logic lab=VSS}
+T {cascode} 1460 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1000 0 0 {name=M27 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 970 0 1 {name=l107 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1380 1000 0 0 {name=l108 sig_type=std_logic lab=CASC_N}
+C {lab_pin.sym} 1420 1030 0 1 {name=l109 sig_type=std_logic lab=BOTTOM_R}
+C {lab_pin.sym} 1420 1000 0 1 {name=l110 sig_type=std_logic lab=VSS}
+T {cascode} 1460 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=M28 W=0.5 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1170 0 1 {name=l111 sig_type=std_logic lab=BOTTOM_L}
+C {lab_pin.sym} 1380 1200 0 0 {name=l112 sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} 1420 1230 0 1 {name=l113 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 1200 0 1 {name=l114 sig_type=std_logic lab=VSS}
+T {mirror, narrow and long for a high overdrive that cuts its offset, same area for MIRROR above 5 MHz} 1460 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1400 0 0 {name=M29 W=0.5 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1370 0 1 {name=l115 sig_type=std_logic lab=BOTTOM_R}
+C {lab_pin.sym} 1380 1400 0 0 {name=l116 sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} 1420 1430 0 1 {name=l117 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 1400 0 1 {name=l118 sig_type=std_logic lab=VSS}
+T {mirror, narrow and long for a high overdrive that cuts its offset, same area for MIRROR above 5 MHz} 1460 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1600 0 0 {name=C2 model=cap_mim_m3_1 W=46 L=46 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 1570 0 1 {name=l119 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1400 1630 0 1 {name=l120 sig_type=std_logic lab=VSS}
+T {CX, 4.2 pF, sets fc with the pair gm and the output gm} 1460 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=M30 W=10 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 -30 0 1 {name=l121 sig_type=std_logic lab=OUT_GATE}
+C {lab_pin.sym} 2080 0 0 0 {name=l122 sig_type=std_logic lab=X}
+C {lab_pin.sym} 2120 30 0 1 {name=l123 sig_type=std_logic lab=DEGEN_A}
+C {lab_pin.sym} 2120 0 0 1 {name=l124 sig_type=std_logic lab=VSS}
+T {degenerated pair, 1.25 uA a side} 2160 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 200 0 0 {name=M31 W=10 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 170 0 1 {name=l125 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2080 200 0 0 {name=l126 sig_type=std_logic lab=X_REF}
+C {lab_pin.sym} 2120 230 0 1 {name=l127 sig_type=std_logic lab=DEGEN_B}
+C {lab_pin.sym} 2120 200 0 1 {name=l128 sig_type=std_logic lab=VSS}
+T {degenerated pair, 1.25 uA a side} 2160 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 400 0 0 {name=R1 W=0.35 L=700 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 370 0 1 {name=l129 sig_type=std_logic lab=DEGEN_A}
+C {lab_pin.sym} 2100 430 0 1 {name=l130 sig_type=std_logic lab=DEGEN_B}
+C {lab_pin.sym} 2080 400 0 0 {name=l131 sig_type=std_logic lab=VSS}
+T {about 0.66 MOhm so the output gm follows the resistor and not the temperature, res_high_po since res_generic_po would need 14000 squares} 2160 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=M32 W=12.5 L=16 nf=25 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 570 0 1 {name=l132 sig_type=std_logic lab=DEGEN_A}
+C {lab_pin.sym} 2080 600 0 0 {name=l133 sig_type=std_logic lab=BIAS_N}
+C {lab_pin.sym} 2120 630 0 1 {name=l134 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 600 0 1 {name=l135 sig_type=std_logic lab=VSS}
+T {tail, 1.25 uA, for a wide output range} 2160 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 800 0 0 {name=M33 W=12.5 L=16 nf=25 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 770 0 1 {name=l136 sig_type=std_logic lab=DEGEN_B}
+C {lab_pin.sym} 2080 800 0 0 {name=l137 sig_type=std_logic lab=BIAS_N}
+C {lab_pin.sym} 2120 830 0 1 {name=l138 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 800 0 1 {name=l139 sig_type=std_logic lab=VSS}
+T {tail, 1.25 uA, for a wide output range} 2160 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1000 0 0 {name=M34 W=5 L=2 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1030 0 1 {name=l140 sig_type=std_logic lab=OUT_GATE}
+C {lab_pin.sym} 2080 1000 0 0 {name=l141 sig_type=std_logic lab=OUT_GATE}
+C {lab_pin.sym} 2120 970 0 1 {name=l142 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 1000 0 1 {name=l143 sig_type=std_logic lab=VDD}
+T {five fingers, each output takes four} 2160 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1200 0 0 {name=M35 W=4 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1230 0 1 {name=l144 sig_type=std_logic lab=DRIVE_N}
+C {lab_pin.sym} 2080 1200 0 0 {name=l145 sig_type=std_logic lab=OUT_GATE}
+C {lab_pin.sym} 2120 1170 0 1 {name=l146 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 1200 0 1 {name=l147 sig_type=std_logic lab=VDD}
+T {source into DRIVE_N, 1 uA standing, wide enough to absorb the imbalance of the drive nodes} 2160 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1400 0 0 {name=M36 W=4 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1430 0 1 {name=l148 sig_type=std_logic lab=DRIVE_P}
+C {lab_pin.sym} 2080 1400 0 0 {name=l149 sig_type=std_logic lab=OUT_GATE}
+C {lab_pin.sym} 2120 1370 0 1 {name=l150 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 1400 0 1 {name=l151 sig_type=std_logic lab=VDD}
+T {source into DRIVE_P, 1 uA standing} 2160 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1600 0 0 {name=M37 W=10 L=16 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1570 0 1 {name=l152 sig_type=std_logic lab=DRIVE_N}
+C {lab_pin.sym} 2080 1600 0 0 {name=l153 sig_type=std_logic lab=BIAS_N}
+C {lab_pin.sym} 2120 1630 0 1 {name=l154 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 1600 0 1 {name=l155 sig_type=std_logic lab=VSS}
+T {sink, long for output resistance} 2160 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1800 0 0 {name=M38 W=10 L=16 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1770 0 1 {name=l156 sig_type=std_logic lab=DRIVE_P}
+C {lab_pin.sym} 2080 1800 0 0 {name=l157 sig_type=std_logic lab=BIAS_N}
+C {lab_pin.sym} 2120 1830 0 1 {name=l158 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 1800 0 1 {name=l159 sig_type=std_logic lab=VSS}
+T {sink, long for output resistance} 2160 1790 0 0 0.2 0.2 {}
+T {WIRE LOADS} 1300 2100 0 0 0.4 0.4 {}
+C {devices/capa.sym} 1400 2200 0 0 {name=C10 m=1 value=20f}
+C {lab_pin.sym} 1400 2170 0 0 {name=l160 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 1400 2230 0 0 {name=l161 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1520 2200 0 0 {name=C11 m=1 value=20f}
+C {lab_pin.sym} 1520 2170 0 0 {name=l162 sig_type=std_logic lab=FB}
+C {lab_pin.sym} 1520 2230 0 0 {name=l163 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1640 2200 0 0 {name=C12 m=1 value=20f}
+C {lab_pin.sym} 1640 2170 0 0 {name=l164 sig_type=std_logic lab=DRIVE_N}
+C {lab_pin.sym} 1640 2230 0 0 {name=l165 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1760 2200 0 0 {name=C13 m=1 value=20f}
+C {lab_pin.sym} 1760 2170 0 0 {name=l166 sig_type=std_logic lab=DRIVE_P}
+C {lab_pin.sym} 1760 2230 0 0 {name=l167 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1880 2200 0 0 {name=C14 m=1 value=20f}
+C {lab_pin.sym} 1880 2170 0 0 {name=l168 sig_type=std_logic lab=REF_PARALLEL}
+C {lab_pin.sym} 1880 2230 0 0 {name=l169 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2000 2200 0 0 {name=C15 m=1 value=2f}
+C {lab_pin.sym} 2000 2170 0 0 {name=l170 sig_type=std_logic lab=TAIL_P}
+C {lab_pin.sym} 2000 2230 0 0 {name=l171 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2120 2200 0 0 {name=C16 m=1 value=2f}
+C {lab_pin.sym} 2120 2170 0 0 {name=l172 sig_type=std_logic lab=TAIL_N}
+C {lab_pin.sym} 2120 2230 0 0 {name=l173 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2240 2200 0 0 {name=C17 m=1 value=2f}
+C {lab_pin.sym} 2240 2170 0 0 {name=l174 sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 2240 2230 0 0 {name=l175 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1400 2360 0 0 {name=C18 m=1 value=2f}
+C {lab_pin.sym} 1400 2330 0 0 {name=l176 sig_type=std_logic lab=SWITCH_REF}
+C {lab_pin.sym} 1400 2390 0 0 {name=l177 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1520 2360 0 0 {name=C19 m=1 value=2f}
+C {lab_pin.sym} 1520 2330 0 0 {name=l178 sig_type=std_logic lab=BIAS_N}
+C {lab_pin.sym} 1520 2390 0 0 {name=l179 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1640 2360 0 0 {name=C20 m=1 value=2f}
+C {lab_pin.sym} 1640 2330 0 0 {name=l180 sig_type=std_logic lab=BIAS_FOLD}
+C {lab_pin.sym} 1640 2390 0 0 {name=l181 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1760 2360 0 0 {name=C21 m=1 value=2f}
+C {lab_pin.sym} 1760 2330 0 0 {name=l182 sig_type=std_logic lab=CASC_P}
+C {lab_pin.sym} 1760 2390 0 0 {name=l183 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1880 2360 0 0 {name=C22 m=1 value=2f}
+C {lab_pin.sym} 1880 2330 0 0 {name=l184 sig_type=std_logic lab=CASC_N}
+C {lab_pin.sym} 1880 2390 0 0 {name=l185 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2000 2360 0 0 {name=C23 m=1 value=2f}
+C {lab_pin.sym} 2000 2330 0 0 {name=l186 sig_type=std_logic lab=X_REF}
+C {lab_pin.sym} 2000 2390 0 0 {name=l187 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2120 2360 0 0 {name=C24 m=1 value=2f}
+C {lab_pin.sym} 2120 2330 0 0 {name=l188 sig_type=std_logic lab=TOP_L}
+C {lab_pin.sym} 2120 2390 0 0 {name=l189 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2240 2360 0 0 {name=C25 m=1 value=2f}
+C {lab_pin.sym} 2240 2330 0 0 {name=l190 sig_type=std_logic lab=TOP_R}
+C {lab_pin.sym} 2240 2390 0 0 {name=l191 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1400 2520 0 0 {name=C26 m=1 value=2f}
+C {lab_pin.sym} 1400 2490 0 0 {name=l192 sig_type=std_logic lab=BOTTOM_L}
+C {lab_pin.sym} 1400 2550 0 0 {name=l193 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1520 2520 0 0 {name=C27 m=1 value=2f}
+C {lab_pin.sym} 1520 2490 0 0 {name=l194 sig_type=std_logic lab=BOTTOM_R}
+C {lab_pin.sym} 1520 2550 0 0 {name=l195 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1640 2520 0 0 {name=C28 m=1 value=2f}
+C {lab_pin.sym} 1640 2490 0 0 {name=l196 sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} 1640 2550 0 0 {name=l197 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1760 2520 0 0 {name=C29 m=1 value=2f}
+C {lab_pin.sym} 1760 2490 0 0 {name=l198 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1760 2550 0 0 {name=l199 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1880 2520 0 0 {name=C30 m=1 value=2f}
+C {lab_pin.sym} 1880 2490 0 0 {name=l200 sig_type=std_logic lab=OUT_GATE}
+C {lab_pin.sym} 1880 2550 0 0 {name=l201 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2000 2520 0 0 {name=C31 m=1 value=2f}
+C {lab_pin.sym} 2000 2490 0 0 {name=l202 sig_type=std_logic lab=DEGEN_A}
+C {lab_pin.sym} 2000 2550 0 0 {name=l203 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2120 2520 0 0 {name=C32 m=1 value=2f}
+C {lab_pin.sym} 2120 2490 0 0 {name=l204 sig_type=std_logic lab=DEGEN_B}
+C {lab_pin.sym} 2120 2550 0 0 {name=l205 sig_type=std_logic lab=VSS}
