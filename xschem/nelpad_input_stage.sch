@@ -61,60 +61,157 @@ C {lab_pin.sym} 60 1150 0 1 {name=lm8b2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 60 1120 0 1 {name=lm8k sig_type=std_logic lab=VSS}
 T {1/2 in strong inversion, 0.71 V at slow, inside the range where both pairs work} 130 1110 0 0 0.2 0.2 {}
 T {INPUT PAIRS AND CURRENT SWITCH} 1100 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 0 0 0 {name=M10 W=10.6 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 0 0 0 {name=M10 W=10.35 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 -30 0 1 {name=lm10t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 0 0 0 {name=lm10g sig_type=std_logic lab=REF_INPUT}
 C {lab_pin.sym} 1160 30 0 1 {name=lm10b2 sig_type=std_logic lab=TAIL_SOURCE}
 C {lab_pin.sym} 1160 0 0 1 {name=lm10k sig_type=std_logic lab=VDD}
-T {tail, 0.5 uA for gm1 near 5 uS at typical} 1230 -10 0 0 0.2 0.2 {}
+T {tail, 0.67 uA at typical for gm1 near 5 uS} 1230 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 160 0 0 {name=M11 W=2.4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 130 0 1 {name=lm11t sig_type=std_logic lab=TAIL_SOURCE}
 C {lab_pin.sym} 1120 160 0 0 {name=lm11g sig_type=std_logic lab=CASC_P}
 C {lab_pin.sym} 1160 190 0 1 {name=lm11b2 sig_type=std_logic lab=TAIL_P}
 C {lab_pin.sym} 1160 160 0 1 {name=lm11k sig_type=std_logic lab=VDD}
 T {tail cascode, so gm holds while TAIL_P follows the common mode} 1230 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 320 0 0 {name=M12 W=10 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 320 0 0 {name=M12 W=7 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 290 0 1 {name=lm12t sig_type=std_logic lab=TAIL_P}
 C {lab_pin.sym} 1120 320 0 0 {name=lm12g sig_type=std_logic lab=FB}
 C {lab_pin.sym} 1160 350 0 1 {name=lm12b2 sig_type=std_logic lab=FOLD_BOT_FB}
 C {lab_pin.sym} 1160 320 0 1 {name=lm12k sig_type=std_logic lab=TAIL_P}
-T {PMOS pair, FB side, lvt 5/0.35 for gm/Id near 20, fT near 90 MHz and VSG 0.41 V at slow} 1230 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 480 0 0 {name=M13 W=10 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {PMOS pair, FB side, 7/0.18 so its gm/Id follows the NMOS pair over the corners, narrow because its Cgd adds phase lag at 2 MHz} 1230 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 480 0 0 {name=M13 W=7 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 450 0 1 {name=lm13t sig_type=std_logic lab=TAIL_P}
 C {lab_pin.sym} 1120 480 0 0 {name=lm13g sig_type=std_logic lab=FB}
 C {lab_pin.sym} 1160 510 0 1 {name=lm13b2 sig_type=std_logic lab=FOLD_BOT_FB}
 C {lab_pin.sym} 1160 480 0 1 {name=lm13k sig_type=std_logic lab=TAIL_P}
 T {second copy, so the FB side matches both IN halves} 1230 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 640 0 0 {name=M14 W=10 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 640 0 0 {name=M14 W=7 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 610 0 1 {name=lm14t sig_type=std_logic lab=TAIL_P}
 C {lab_pin.sym} 1120 640 0 0 {name=lm14g sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1160 670 0 1 {name=lm14b2 sig_type=std_logic lab=FOLD_BOT_N}
 C {lab_pin.sym} 1160 640 0 1 {name=lm14k sig_type=std_logic lab=TAIL_P}
 T {IN device, half for DRIVE_N} 1230 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 800 0 0 {name=M15 W=10 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 800 0 0 {name=M15 W=7 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 770 0 1 {name=lm15t sig_type=std_logic lab=TAIL_P}
 C {lab_pin.sym} 1120 800 0 0 {name=lm15g sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1160 830 0 1 {name=lm15b2 sig_type=std_logic lab=FOLD_BOT_P}
 C {lab_pin.sym} 1160 800 0 1 {name=lm15k sig_type=std_logic lab=TAIL_P}
 T {IN device, half for DRIVE_P} 1230 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 960 0 0 {name=M16 W=40 L=0.18 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 960 0 0 {name=M16 W=56 L=0.18 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 930 0 1 {name=lm16t sig_type=std_logic lab=TAIL_P}
 C {lab_pin.sym} 1120 960 0 0 {name=lm16g sig_type=std_logic lab=SWITCH_REF}
 C {lab_pin.sym} 1160 990 0 1 {name=lm16b2 sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 1160 960 0 1 {name=lm16k sig_type=std_logic lab=TAIL_P}
-T {current switch, as wide as the pair, takes the tail once the common mode passes SWITCH_REF} 1230 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 1120 0 0 {name=M17 W=8 L=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 1090 0 1 {name=lm17t sig_type=std_logic lab=SWITCH}
-C {lab_pin.sym} 1120 1120 0 0 {name=lm17g sig_type=std_logic lab=SWITCH}
+T {current switch, eight fingers of the pair device, so it tracks the pair and keeps TAIL_P 0.13 V below VDD at slow} 1230 950 0 0 0.2 0.2 {}
+T {switch diode, 13 units of 1/4, long so the sink holds its ratio over the TAIL_N swing} 1100 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 2720 0 0 {name=M50 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 2690 0 1 {name=lm50d sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 1120 2720 0 0 {name=lm50g sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 1160 2750 0 1 {name=lm50s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1160 2720 0 1 {name=lm50b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2720 0 0 {name=M51 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 2690 0 1 {name=lm51d sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 1280 2720 0 0 {name=lm51g sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 1320 2750 0 1 {name=lm51s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 2720 0 1 {name=lm51b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 2720 0 0 {name=M52 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2690 0 1 {name=lm52d sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 1440 2720 0 0 {name=lm52g sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 1480 2750 0 1 {name=lm52s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1480 2720 0 1 {name=lm52b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 2720 0 0 {name=M53 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1640 2690 0 1 {name=lm53d sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 1600 2720 0 0 {name=lm53g sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 1640 2750 0 1 {name=lm53s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1640 2720 0 1 {name=lm53b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 2720 0 0 {name=M54 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1800 2690 0 1 {name=lm54d sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 1760 2720 0 0 {name=lm54g sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 1800 2750 0 1 {name=lm54s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1800 2720 0 1 {name=lm54b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 2720 0 0 {name=M55 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1960 2690 0 1 {name=lm55d sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 1920 2720 0 0 {name=lm55g sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 1960 2750 0 1 {name=lm55s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1960 2720 0 1 {name=lm55b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2720 0 0 {name=M56 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 2690 0 1 {name=lm56d sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 2080 2720 0 0 {name=lm56g sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 2120 2750 0 1 {name=lm56s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 2720 0 1 {name=lm56b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 2720 0 0 {name=M57 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2280 2690 0 1 {name=lm57d sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 2240 2720 0 0 {name=lm57g sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 2280 2750 0 1 {name=lm57s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2280 2720 0 1 {name=lm57b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2420 2720 0 0 {name=M58 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2440 2690 0 1 {name=lm58d sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 2400 2720 0 0 {name=lm58g sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 2440 2750 0 1 {name=lm58s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2440 2720 0 1 {name=lm58b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2580 2720 0 0 {name=M59 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2600 2690 0 1 {name=lm59d sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 2560 2720 0 0 {name=lm59g sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 2600 2750 0 1 {name=lm59s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2600 2720 0 1 {name=lm59b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2740 2720 0 0 {name=M60 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2760 2690 0 1 {name=lm60d sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 2720 2720 0 0 {name=lm60g sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 2760 2750 0 1 {name=lm60s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2760 2720 0 1 {name=lm60b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 2720 0 0 {name=M61 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 2690 0 1 {name=lm61d sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 2880 2720 0 0 {name=lm61g sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 2920 2750 0 1 {name=lm61s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2920 2720 0 1 {name=lm61b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3060 2720 0 0 {name=M62 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3080 2690 0 1 {name=lm62d sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 3040 2720 0 0 {name=lm62g sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 3080 2750 0 1 {name=lm62s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3080 2720 0 1 {name=lm62b sig_type=std_logic lab=VSS}
+T {NMOS tail, 8 units against 13, the gm/Id ratio of the PMOS and NMOS pairs} 1100 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 2920 0 0 {name=M70 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 2890 0 1 {name=lm70d sig_type=std_logic lab=TAIL_N}
+C {lab_pin.sym} 1120 2920 0 0 {name=lm70g sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 1160 2950 0 1 {name=lm70s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1160 2920 0 1 {name=lm70b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2920 0 0 {name=M71 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 2890 0 1 {name=lm71d sig_type=std_logic lab=TAIL_N}
+C {lab_pin.sym} 1280 2920 0 0 {name=lm71g sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 1320 2950 0 1 {name=lm71s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 2920 0 1 {name=lm71b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 2920 0 0 {name=M72 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2890 0 1 {name=lm72d sig_type=std_logic lab=TAIL_N}
+C {lab_pin.sym} 1440 2920 0 0 {name=lm72g sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 1480 2950 0 1 {name=lm72s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1480 2920 0 1 {name=lm72b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 2920 0 0 {name=M73 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1640 2890 0 1 {name=lm73d sig_type=std_logic lab=TAIL_N}
+C {lab_pin.sym} 1600 2920 0 0 {name=lm73g sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 1640 2950 0 1 {name=lm73s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1640 2920 0 1 {name=lm73b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 2920 0 0 {name=M74 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1800 2890 0 1 {name=lm74d sig_type=std_logic lab=TAIL_N}
+C {lab_pin.sym} 1760 2920 0 0 {name=lm74g sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 1800 2950 0 1 {name=lm74s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1800 2920 0 1 {name=lm74b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 2920 0 0 {name=M75 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1960 2890 0 1 {name=lm75d sig_type=std_logic lab=TAIL_N}
+C {lab_pin.sym} 1920 2920 0 0 {name=lm75g sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 1960 2950 0 1 {name=lm75s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1960 2920 0 1 {name=lm75b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2920 0 0 {name=M76 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 2890 0 1 {name=lm76d sig_type=std_logic lab=TAIL_N}
+C {lab_pin.sym} 2080 2920 0 0 {name=lm76g sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 2120 2950 0 1 {name=lm76s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 2920 0 1 {name=lm76b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 2920 0 0 {name=M77 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2280 2890 0 1 {name=lm77d sig_type=std_logic lab=TAIL_N}
+C {lab_pin.sym} 2240 2920 0 0 {name=lm77g sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 2280 2950 0 1 {name=lm77s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2280 2920 0 1 {name=lm77b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 1150 0 1 {name=lm17b2 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1160 1120 0 1 {name=lm17k sig_type=std_logic lab=VSS}
-T {switch diode, five fingers, long so the copy holds over the TAIL_N swing} 1230 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 1280 0 0 {name=M18 W=5 L=4 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 1250 0 1 {name=lm18t sig_type=std_logic lab=TAIL_N}
-C {lab_pin.sym} 1120 1280 0 0 {name=lm18g sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 1160 1310 0 1 {name=lm18b2 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1160 1280 0 1 {name=lm18k sig_type=std_logic lab=VSS}
-T {four fingers of five, the gm/Id ratio of the PMOS and NMOS pairs} 1230 1270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 1440 0 0 {name=M19 W=2.5 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1160 1410 0 1 {name=lm19t sig_type=std_logic lab=FOLD_TOP_FB}
 C {lab_pin.sym} 1120 1440 0 0 {name=lm19g sig_type=std_logic lab=FB}

@@ -21,37 +21,37 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=REF_PARALLEL}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {reference diode, 2 uA, wide for a low saturation voltage} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M2 W=16 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M2 W=32 L=1 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l5 sig_type=std_logic lab=TAIL_P}
 C {lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=REF_PARALLEL}
 C {lab_pin.sym} 20 170 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 200 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {input tail, 1 uA} 60 190 0 0 0.2 0.2 {}
+T {input tail, 2 uA, sets the slew of X} 60 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M3 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l9 sig_type=std_logic lab=BIAS_N}
 C {lab_pin.sym} -20 400 0 0 {name=l10 sig_type=std_logic lab=REF_PARALLEL}
 C {lab_pin.sym} 20 370 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 400 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {0.25 uA into BIAS_N} 60 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M4 W=2.5 L=16 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M4 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l13 sig_type=std_logic lab=BIAS_N}
 C {lab_pin.sym} -20 600 0 0 {name=l14 sig_type=std_logic lab=BIAS_N}
 C {lab_pin.sym} 20 630 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {0.05 uA a finger, long for the sinks' output resistance} 60 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M5 W=2.5 L=16 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+T {0.25 uA a finger, L of 4 keeps the BIAS_N line light so the path biases up within 2 us} 60 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M5 W=4 L=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l17 sig_type=std_logic lab=BIAS_FOLD}
 C {lab_pin.sym} -20 800 0 0 {name=l18 sig_type=std_logic lab=BIAS_N}
 C {lab_pin.sym} 20 830 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 800 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {0.25 uA} 60 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M6 W=1 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {1 uA into BIAS_FOLD} 60 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M6 W=4 L=8 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 1 {name=l21 sig_type=std_logic lab=BIAS_FOLD}
 C {lab_pin.sym} -20 1000 0 0 {name=l22 sig_type=std_logic lab=BIAS_FOLD}
 C {lab_pin.sym} 20 970 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1000 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {strong inversion, sets the fold sources} 60 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M7 W=2.5 L=16 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+T {strong inversion at 1 uA, sets the fold sources, L of 8 and 1 uA keep BIAS_FOLD fast at enable} 60 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M7 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l25 sig_type=std_logic lab=CASC_P}
 C {lab_pin.sym} -20 1200 0 0 {name=l26 sig_type=std_logic lab=BIAS_N}
 C {lab_pin.sym} 20 1230 0 1 {name=l27 sig_type=std_logic lab=VSS}
@@ -145,18 +145,18 @@ C {lab_pin.sym} 680 1200 0 0 {name=l84 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 720 1230 0 1 {name=l85 sig_type=std_logic lab=TAIL_N}
 C {lab_pin.sym} 720 1200 0 1 {name=l86 sig_type=std_logic lab=VSS}
 T {30 um2 for offset} 760 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M22 W=3.2 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M22 W=6 L=8 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 30 0 1 {name=l87 sig_type=std_logic lab=TOP_L}
 C {lab_pin.sym} 1380 0 0 0 {name=l88 sig_type=std_logic lab=BIAS_FOLD}
 C {lab_pin.sym} 1420 -30 0 1 {name=l89 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 0 0 1 {name=l90 sig_type=std_logic lab=VDD}
-T {0.6 uA, long for low gm against the pair} 1460 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=M23 W=3.2 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {1.5 uA, six fingers of M6, long for low gm against the pair} 1460 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=M23 W=6 L=8 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 230 0 1 {name=l91 sig_type=std_logic lab=TOP_R}
 C {lab_pin.sym} 1380 200 0 0 {name=l92 sig_type=std_logic lab=BIAS_FOLD}
 C {lab_pin.sym} 1420 170 0 1 {name=l93 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 200 0 1 {name=l94 sig_type=std_logic lab=VDD}
-T {0.6 uA, long for low gm against the pair} 1460 190 0 0 0.2 0.2 {}
+T {1.5 uA, six fingers of M6, long for low gm against the pair} 1460 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 400 0 0 {name=M24 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 430 0 1 {name=l95 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1380 400 0 0 {name=l96 sig_type=std_logic lab=CASC_P}
@@ -209,18 +209,18 @@ C {lab_pin.sym} 2080 200 0 0 {name=l126 sig_type=std_logic lab=X_REF}
 C {lab_pin.sym} 2120 230 0 1 {name=l127 sig_type=std_logic lab=DEGEN_B}
 C {lab_pin.sym} 2120 200 0 1 {name=l128 sig_type=std_logic lab=VSS}
 T {degenerated pair, 1.25 uA a side} 2160 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 400 0 0 {name=R1 W=0.35 L=700 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 400 0 0 {name=R1 W=0.35 L=1400 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 370 0 1 {name=l129 sig_type=std_logic lab=DEGEN_A}
 C {lab_pin.sym} 2100 430 0 1 {name=l130 sig_type=std_logic lab=DEGEN_B}
 C {lab_pin.sym} 2080 400 0 0 {name=l131 sig_type=std_logic lab=VSS}
-T {about 0.66 MOhm so the output gm follows the resistor and not the temperature, res_high_po since res_generic_po would need 14000 squares} 2160 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=M32 W=12.5 L=16 nf=25 mult=1 model=nfet_01v8 spiceprefix=X}
+T {about 1.3 MOhm so the output gm follows the resistor and not the temperature, and low so that X slews fast at a given fc, res_high_po since res_generic_po would need 27000 squares} 2160 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=M32 W=5 L=4 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 570 0 1 {name=l132 sig_type=std_logic lab=DEGEN_A}
 C {lab_pin.sym} 2080 600 0 0 {name=l133 sig_type=std_logic lab=BIAS_N}
 C {lab_pin.sym} 2120 630 0 1 {name=l134 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 600 0 1 {name=l135 sig_type=std_logic lab=VSS}
 T {tail, 1.25 uA, for a wide output range} 2160 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 800 0 0 {name=M33 W=12.5 L=16 nf=25 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 800 0 0 {name=M33 W=5 L=4 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 770 0 1 {name=l136 sig_type=std_logic lab=DEGEN_B}
 C {lab_pin.sym} 2080 800 0 0 {name=l137 sig_type=std_logic lab=BIAS_N}
 C {lab_pin.sym} 2120 830 0 1 {name=l138 sig_type=std_logic lab=VSS}
@@ -244,13 +244,13 @@ C {lab_pin.sym} 2080 1400 0 0 {name=l149 sig_type=std_logic lab=OUT_GATE}
 C {lab_pin.sym} 2120 1370 0 1 {name=l150 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 1400 0 1 {name=l151 sig_type=std_logic lab=VDD}
 T {source into DRIVE_P, 1 uA standing} 2160 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1600 0 0 {name=M37 W=10 L=16 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1600 0 0 {name=M37 W=4 L=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1570 0 1 {name=l152 sig_type=std_logic lab=DRIVE_N}
 C {lab_pin.sym} 2080 1600 0 0 {name=l153 sig_type=std_logic lab=BIAS_N}
 C {lab_pin.sym} 2120 1630 0 1 {name=l154 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 1600 0 1 {name=l155 sig_type=std_logic lab=VSS}
 T {sink, long for output resistance} 2160 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1800 0 0 {name=M38 W=10 L=16 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1800 0 0 {name=M38 W=4 L=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1770 0 1 {name=l156 sig_type=std_logic lab=DRIVE_P}
 C {lab_pin.sym} 2080 1800 0 0 {name=l157 sig_type=std_logic lab=BIAS_N}
 C {lab_pin.sym} 2120 1830 0 1 {name=l158 sig_type=std_logic lab=VSS}
@@ -326,3 +326,10 @@ C {lab_pin.sym} 2000 2550 0 0 {name=l203 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 2120 2520 0 0 {name=C32 m=1 value=2f}
 C {lab_pin.sym} 2120 2490 0 0 {name=l204 sig_type=std_logic lab=DEGEN_B}
 C {lab_pin.sym} 2120 2550 0 0 {name=l205 sig_type=std_logic lab=VSS}
+T {START-UP CLAMP} 2700 -200 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 0 0 0 {name=M39 W=1 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 1 {name=l39d sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2780 0 0 0 {name=l39g sig_type=std_logic lab=CASC_N}
+C {lab_pin.sym} 2820 30 0 1 {name=l39s sig_type=std_logic lab=X}
+C {lab_pin.sym} 2820 0 0 1 {name=l39b sig_type=std_logic lab=VSS}
+T {Holds X within a threshold below X_REF. X starts at VSS after enable, and without the clamp the integrator winds up and drives PAD to a rail for several microseconds. Off in normal operation, where X stays above X_REF less 0.1 V.} 2860 -10 0 0 0.2 0.2 {}

@@ -105,6 +105,32 @@ foreach cm 0.3 0.4 0.55 0.7 0.9 1.2 $cm_top
   set k = "$&next"
 end
 
+* FINE COMMON-MODE SWEEP
+* Steps of 50 mV between the named points, so a dead band between the pairs shows up.
+set level = 0.3
+repeat 28
+  if $level < $cm_top
+    alter vin dc = $level
+    alter vfb dc = $level
+    ac lin 1 1k 1k
+    let gm = -real(i(vdrn) + i(vdrp)) * 1e6
+    if gm > $gm_max
+      set gm_max = "$&gm"
+    end
+    if gm < $gm_min
+      set gm_min = "$&gm"
+    end
+    let error = abs(gm / 5 - 1) * 100
+    if error > $gm_error
+      set gm_error = "$&error"
+    end
+  end
+  let next = $level + 0.05
+  set level = "$&next"
+end
+
+echo "gm_min_us = $gm_min"
+echo "gm_max_us = $gm_max"
 let spread = ($gm_max / $gm_min - 1) * 100
 echo "gm_spread_pct = $&spread"
 echo "gm_error_pct = $gm_error"
