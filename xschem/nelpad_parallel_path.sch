@@ -181,18 +181,18 @@ C {lab_pin.sym} 1380 1000 0 0 {name=l108 sig_type=std_logic lab=CASC_N}
 C {lab_pin.sym} 1420 1030 0 1 {name=l109 sig_type=std_logic lab=BOTTOM_R}
 C {lab_pin.sym} 1420 1000 0 1 {name=l110 sig_type=std_logic lab=VSS}
 T {cascode} 1460 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=M28 W=0.5 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=M28 W=3 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1170 0 1 {name=l111 sig_type=std_logic lab=BOTTOM_L}
 C {lab_pin.sym} 1380 1200 0 0 {name=l112 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1420 1230 0 1 {name=l113 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 1200 0 1 {name=l114 sig_type=std_logic lab=VSS}
-T {mirror, narrow and long for a high overdrive that cuts its offset, same area for MIRROR above 5 MHz} 1460 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1400 0 0 {name=M29 W=0.5 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror, saturated with 0.3 V across it while it also carries the PMOS pair current} 1460 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1400 0 0 {name=M29 W=3 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1370 0 1 {name=l115 sig_type=std_logic lab=BOTTOM_R}
 C {lab_pin.sym} 1380 1400 0 0 {name=l116 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1420 1430 0 1 {name=l117 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 1400 0 1 {name=l118 sig_type=std_logic lab=VSS}
-T {mirror, narrow and long for a high overdrive that cuts its offset, same area for MIRROR above 5 MHz} 1460 1390 0 0 0.2 0.2 {}
+T {mirror, saturated with 0.3 V across it while it also carries the PMOS pair current} 1460 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1600 0 0 {name=C2 model=cap_mim_m3_1 W=46 L=46 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1570 0 1 {name=l119 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1400 1630 0 1 {name=l120 sig_type=std_logic lab=VSS}
