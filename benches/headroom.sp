@@ -1,20 +1,44 @@
 * NELPAD headroom: every drive, gate and bias node with its margin to the rails, and the output current
 .include $ROOT/spice/nelpad.spice
+.param swing=0
+.param rl=1e12
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 ven en 0 {vdd}
-vsrc src 0 {vdd/2}
+vsrc src 0 {vdd/2 + swing}
 rsrc src in 10k
 xdut in pad en ibias vdd 0 nelpad
+rload pad 0 {rl}
 
 .control
+* QUIESCENT, UNLOADED
 op
 let iq_ua = @m.xdut.xoutput.xm2.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
 print iq_ua
-foreach node drive_p drive_n gate_p gate_n fb pad ref_input ref_parallel ref_follow_n ref_follow_p ref_class_ab xoutput.sense_p xoutput.sense_n xoutput.sense_ref xoutput.tail xoutput.more xoutput.less xfollow.nbias
+foreach node drive_p drive_n gate_p gate_n fb pad ref_input ref_parallel ref_follow_n ref_follow_p ref_class_ab xoutput.sense_p xoutput.sense_n xoutput.sense_ref xoutput.tail xoutput.more xoutput.less xfollow.nbias xinput.casc_n xinput.casc_p xinput.fold_bot_fb xinput.fold_bot_n xinput.fold_bot_p xinput.fold_top_fb xinput.fold_top_n xinput.fold_top_p xinput.mirror xinput.switch xinput.tail_n xinput.tail_p xparallel.x xparallel.x_ref xparallel.bias_fold xparallel.casc_p xparallel.casc_n xparallel.top_l xparallel.top_r xparallel.bottom_l xparallel.bottom_r xparallel.mirror xparallel.tail_p xparallel.tail_n
   let volts = v(xdut.$node)
   let to_vdd = v(vdd) - volts
   echo "node $node: $&volts V, $&to_vdd V below VDD"
+end
+destroy all
+
+* THD SWING EXTREMES INTO 5 KOHM
+foreach level -0.5 0.5
+  alterparam rl = 5k
+  alterparam swing = $level
+  reset
+  op
+  let pad_v = v(pad)
+  let iload_ua = v(pad) / 5k * 1e6
+  let ip_ua = -@m.xdut.xoutput.xm1.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
+  let in_ua = @m.xdut.xoutput.xm2.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
+  echo "swing $level: pad $&pad_v V, load $&iload_ua uA, PMOS $&ip_ua uA, NMOS $&in_ua uA"
+  foreach node drive_p drive_n gate_p gate_n xparallel.x
+    let volts = v(xdut.$node)
+    let to_vdd = v(vdd) - volts
+    echo "  node $node: $&volts V, $&to_vdd V below VDD"
+  end
+  destroy all
 end
 .endc
 .end
