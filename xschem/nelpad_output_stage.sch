@@ -29,19 +29,19 @@ T {COMPENSATION} 0 300 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 360 0 0 {name=C1 model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 330 0 0 {name=l_C1_P sig_type=std_logic lab=DRIVE_P}
 C {lab_pin.sym} 0 390 0 0 {name=l_C1_M sig_type=std_logic lab=PAD}
-T {Cm1p, 0.2 pF sets fu with gm1} 90 350 0 0 0.18 0.18 {}
+T {Cm1p, 0.18 pF sets fu with gm1, below Cgs of M1} 90 350 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 360 0 0 {name=C2 model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 330 0 0 {name=l_C2_P sig_type=std_logic lab=DRIVE_N}
 C {lab_pin.sym} 520 390 0 0 {name=l_C2_M sig_type=std_logic lab=PAD}
-T {Cm1n, 0.2 pF} 610 350 0 0 0.18 0.18 {}
+T {Cm1n, 0.18 pF, below Cgs of M2} 610 350 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 360 0 0 {name=C3 model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 330 0 0 {name=l_C3_P sig_type=std_logic lab=GATE_P}
 C {lab_pin.sym} 1040 390 0 0 {name=l_C3_M sig_type=std_logic lab=PAD}
-T {Cm2p, about Cgs/2, bounds the Zout rise} 1130 350 0 0 0.18 0.18 {}
+T {Cm2p, 85 fF, about Cgs/3, bounds the rise of Zout above the gate pole} 1130 350 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 360 0 0 {name=C4 model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1560 330 0 0 {name=l_C4_P sig_type=std_logic lab=GATE_N}
 C {lab_pin.sym} 1560 390 0 0 {name=l_C4_M sig_type=std_logic lab=PAD}
-T {Cm2n, about Cgs/2} 1650 350 0 0 0.18 0.18 {}
+T {Cm2n, 85 fF, about Cgs/3} 1650 350 0 0 0.18 0.18 {}
 T {CLASS-AB SENSE AND MINIMUM SELECTOR} 0 660 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 720 0 0 {name=M3 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l_M3_D sig_type=std_logic lab=SENSE_P}
