@@ -2,7 +2,8 @@
 .include $ROOT/spice/nelpad.spice
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
-ven en 0 {vdd}
+ven en_drive 0 {vdd}
+ren en_drive en 1k
 vsrc src 0 {vdd/2}
 rsrc src in 10k
 xdut in pad en ibias vdd 0 nelpad

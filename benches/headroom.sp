@@ -4,7 +4,8 @@
 .param rl=1e12
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
-ven en 0 {vdd}
+ven en_drive 0 {vdd}
+ren en_drive en 1k
 vsrc src 0 {vdd/2 + swing}
 rsrc src in 10k
 xdut in pad en ibias vdd 0 nelpad

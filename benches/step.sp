@@ -7,7 +7,8 @@
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
-ven en 0 {vdd}
+ven en_drive 0 {vdd}
+ren en_drive en 1k
 vsrc src 0 pulse({vdd/2-0.01} {vdd/2+0.01} 20u 20n 20n 20u 80u)
 rsrc src in 10k
 xdut in pad en ibias vdd 0 nelpad

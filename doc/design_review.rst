@@ -18,7 +18,7 @@ Findings
    * - 1
      - A floating class-AB pair between DRIVE_N and DRIVE_P has no quiescent point at both extreme corners, because DRIVE_N - DRIVE_P changes sign from slow to fast.
      - serious
-     - Nothing sits between the drive nodes. The class-AB control is a feedback loop. 1/96 replicas of both output devices feed a soft minimum selector (a PMOS pair whose one side is split between the two sense voltages), and its two output currents are injected into the drive nodes in opposite senses. The choice was made on DC runs of the output stage at all three corners before AC work (Iq 204, 211 and 202 uA at tt, slow and fast).
+     - Nothing sits between the drive nodes. The class-AB control is a feedback loop. 1/96 replicas of both output devices feed a soft minimum selector (a PMOS pair whose one side is split between the two sense voltages), and its two output currents are injected into the drive nodes in opposite senses. The choice was made on DC runs of the output stage and followers at all three corners before AC work, with the input stage then stood in by its transconductance as a test fixture (Iq 204, 211 and 202 uA at tt, slow and fast).
      - headroom deck at three corners (below); power row; stability and THD rows at every corner
    * - 2
      - The follower and output stacks do not fit at the slow corner with PAD at 1.31 V sourcing 262 uA.
@@ -38,7 +38,7 @@ Findings
    * - 5
      - The budget does not cover the 25% overshoot row into 150 pF.
      - serious
-     - Cm1n and Cm1p are 0.18 pF, Cm2n and Cm2p 0.085 pF, Iq about 200 uA at every corner, and the parallel path crosses at 118 to 155 kHz. Overshoot is at most 8.9% at tt, 6.0% at slow and 11.4% at fast.
+     - Cm1n and Cm1p are 0.18 pF, Cm2n and Cm2p 0.085 pF, Iq about 200 uA at every corner, and the parallel path crosses at 118 to 155 kHz. Overshoot is at most 9.97% over the three corners (fast).
      - stability row at every corner
    * - 6
      - The input pairs leave a dead band in common mode at the slow corner.
@@ -83,7 +83,7 @@ Findings
    * - 14
      - At enable the integrating node X starts at VSS and the bias lines of the parallel path charged slowly through L = 16 and L = 20 devices. The integrator wound up, PAD ran to a rail and settled only after 20 us.
      - serious
-     - Bias lines of L = 4 and L = 8 devices at higher current, a clamp that holds X within a threshold of its reference, and a 2 uA input tail for the slew of X. Settling takes 6.0 to 7.6 us at the three corners.
+     - Bias lines of L = 4 and L = 8 devices at higher current, a clamp that holds X within a threshold of its reference, and a 2 uA input tail for the slew of X. Settling takes 5.6 to 7.6 us at the three corners.
      - start-up row
    * - 15
      - With EN low, the lvt output devices leak into PAD at the fast corner (85 C). With PAD held at mid-supply, 5.4 uA flows, against 13 nA at typical.

@@ -1,4 +1,3 @@
-* NELPAD analog pad buffer, top level
 .subckt nelpad IN PAD EN IBIAS VDD VSS
 xbias EN IBIAS ENB REF_INPUT REF_PARALLEL REF_FOLLOW_N REF_FOLLOW_P REF_CLASS_AB VDD VSS nelpad_bias
 xinput IN FB DRIVE_N DRIVE_P REF_INPUT VDD VSS nelpad_input_stage

@@ -1,4 +1,3 @@
-"""Copy the sign-off table of a run into README.md between the result markers."""
 import argparse
 import pathlib
 import subprocess
@@ -9,7 +8,7 @@ END = "<!-- results end -->"
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Copy the sign-off table of a run into README.md.")
     parser.add_argument("table", nargs="?", default="build/signoff/nelpad/spec/table.md")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--run", required=True, help="the command that made the table, as it is to be named")

@@ -257,21 +257,6 @@ C {lab_pin.sym} 2120 1830 0 1 {name=l158 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 1800 0 1 {name=l159 sig_type=std_logic lab=VSS}
 T {sink, long for output resistance} 2160 1790 0 0 0.2 0.2 {}
 T {WIRE LOADS} 1300 2100 0 0 0.4 0.4 {}
-C {devices/capa.sym} 1400 2200 0 0 {name=C10 m=1 value=20f}
-C {lab_pin.sym} 1400 2170 0 0 {name=l160 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1400 2230 0 0 {name=l161 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1520 2200 0 0 {name=C11 m=1 value=20f}
-C {lab_pin.sym} 1520 2170 0 0 {name=l162 sig_type=std_logic lab=FB}
-C {lab_pin.sym} 1520 2230 0 0 {name=l163 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1640 2200 0 0 {name=C12 m=1 value=20f}
-C {lab_pin.sym} 1640 2170 0 0 {name=l164 sig_type=std_logic lab=DRIVE_N}
-C {lab_pin.sym} 1640 2230 0 0 {name=l165 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1760 2200 0 0 {name=C13 m=1 value=20f}
-C {lab_pin.sym} 1760 2170 0 0 {name=l166 sig_type=std_logic lab=DRIVE_P}
-C {lab_pin.sym} 1760 2230 0 0 {name=l167 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1880 2200 0 0 {name=C14 m=1 value=20f}
-C {lab_pin.sym} 1880 2170 0 0 {name=l168 sig_type=std_logic lab=REF_PARALLEL}
-C {lab_pin.sym} 1880 2230 0 0 {name=l169 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 2000 2200 0 0 {name=C15 m=1 value=2f}
 C {lab_pin.sym} 2000 2170 0 0 {name=l170 sig_type=std_logic lab=TAIL_P}
 C {lab_pin.sym} 2000 2230 0 0 {name=l171 sig_type=std_logic lab=VSS}
@@ -332,4 +317,4 @@ C {lab_pin.sym} 2820 -30 0 1 {name=l39d sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2780 0 0 0 {name=l39g sig_type=std_logic lab=CASC_N}
 C {lab_pin.sym} 2820 30 0 1 {name=l39s sig_type=std_logic lab=X}
 C {lab_pin.sym} 2820 0 0 1 {name=l39b sig_type=std_logic lab=VSS}
-T {Holds X within a threshold below X_REF. X starts at VSS after enable, and without the clamp the integrator winds up and drives PAD to a rail for several microseconds. Off in normal operation, where X stays above X_REF less 0.1 V.} 2860 -10 0 0 0.2 0.2 {}
+T {Holds X no lower than a threshold below CASC_N. X starts at VSS after enable, and without the clamp the integrator winds up and drives PAD to a rail for several microseconds. Off in normal operation, where X stays near 0.9 V.} 2860 -10 0 0 0.2 0.2 {}
