@@ -19,26 +19,26 @@ The buffer is stabilised by output impedance shaping rather than by a large Mill
 ## Results
 
 <!-- results begin -->
-From `signoff run signoff/nelpad.toml` on commit 1a65e75, schematic netlists with estimated wire loads.
+From `signoff run signoff/nelpad.toml` on commit 5978b88, schematic netlists with estimated wire loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Peaking, 10 to 150 pF alone and with 5 kOhm, at 0.4 V, VDD/2 and VDD-0.4 V | at most 3 | 0.692 | dB | fast | 0.443 | 0.692 | met on the schematic |
-| -3 dB bandwidth into 50 pF at VDD/2 | at least 1 | 2.3585 | MHz | slow | 2.3585 | 3.0505 | met on the schematic |
-| Rejection of VDD at 10 kHz | at least 40 | 53.037 | dB | slow | 53.037 | 63.729 | met on the schematic |
-| Rejection of VSS at 10 kHz | at least 40 | 52.674 | dB | slow | 52.674 | 60.636 | met on the schematic |
-| THD, 10 kHz 1.0 Vpp at VDD/2 into 5 kOhm with 100 pF | at most -54 | -78.92 | dB | fast | -80 | -78.92 | met on the schematic |
+| Peaking, 10 to 150 pF alone and with 5 kOhm, at 0.4 V, VDD/2 and VDD-0.4 V | at most 3 | 0.625 | dB | fast | 0.436 | 0.625 | met on the schematic |
+| -3 dB bandwidth into 50 pF at VDD/2 | at least 1 | 2.3416 | MHz | slow | 2.3416 | 3.0083 | met on the schematic |
+| Rejection of VDD at 10 kHz | at least 40 | 53.061 | dB | slow | 53.061 | 63.826 | met on the schematic |
+| Rejection of VSS at 10 kHz | at least 40 | 52.732 | dB | slow | 52.732 | 60.732 | met on the schematic |
+| THD, 10 kHz 1.0 Vpp at VDD/2 into 5 kOhm with 100 pF | at most -54 | -78.919 | dB | fast | -80.002 | -78.919 | met on the schematic |
 | Input offset standard deviation at 0.9 V, untrimmed | at most 2.5 | 2.0318 | mV | tt, sigma of 50 samples | 2.0318 | 2.0318 | met on the schematic |
 | Quiescent power, enabled and unloaded | at most 0.9 | 0.503 | mW | tt | 0.503 | 0.503 | met on the schematic |
 | Largest compensation capacitor over the Cgs of its output device | at most 1 | 0.77298 |  | tt | 0.33735 | 0.77298 | met on the schematic |
 | Settled tracking error, 0.4 V to VDD-0.4 V into 5 kOhm with 50 pF | at most 5 | 0.2076 | mV | tt | 0.065 | 0.2076 | met on the schematic |
 | Settled tracking error, 0.4 V to VDD-0.4 V into 5 kOhm with 50 pF | at most 5 | 0.2377 | mV | slow | 0.0172 | 0.2377 | met on the schematic |
-| Small-step overshoot, unloaded, 10 pF and 150 pF, each alone and with 5 kOhm | at most 25 | 11.424 | % | fast | 4.4411 | 11.424 | met on the schematic |
-| Settling within 5 mV after power-up and after enable | at most 10 | 7.6211 | us | slow | 5.6586 | 7.6211 | met on the schematic |
+| Small-step overshoot, unloaded, 10 pF and 150 pF, each alone and with 5 kOhm | at most 25 | 9.9744 | % | fast | 4.422 | 9.9744 | met on the schematic |
+| Settling within 5 mV after power-up and after enable | at most 10 | 7.5618 | us | slow | 5.5909 | 7.5618 | met on the schematic |
 | Model against transistors, unloaded closed-loop Zout at 100 kHz | at most 20 |  | % |  |  |  | not measured |
-| Rejection of VDD at 1 MHz | at least 20 | 10.664 | dB | slow | 10.664 | 11.635 | missed on the schematic (stretch) |
-| Rejection of VSS at 1 MHz | at least 20 | 11.718 | dB | slow | 11.718 | 14.18 | missed on the schematic (stretch) |
-| Peaking up to 1 nF | at most 6 | 5.776 | dB | tt | 4.271 | 5.776 | met on the schematic (stretch) |
+| Rejection of VDD at 1 MHz | at least 20 | 11.532 | dB | slow | 11.532 | 12.677 | missed on the schematic (stretch) |
+| Rejection of VSS at 1 MHz | at least 20 | 10.918 | dB | slow | 10.918 | 13.076 | missed on the schematic (stretch) |
+| Peaking up to 1 nF | at most 6 | 5.314 | dB | tt | 3.973 | 5.314 | met on the schematic (stretch) |
 <!-- results end -->
 
 Every figure above comes from schematic netlists with estimated wire loads. No cell is drawn yet, so no row has been judged on extracted transistors. Rows that miss are listed with their measured figures in `signoff/pending`, which CI prints.
