@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/nelpad.toml
 
-.PHONY: all netlist check test signoff pending clean
+.PHONY: all netlist check test signoff pending blocks headroom clean
 
 all: netlist
 	signoff sim $(CONFIG) function --corner tt
@@ -22,6 +22,15 @@ test:
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending
+
+# Design benches, outside CI: each block at typical, and the headroom deck at every corner.
+BLOCK_BENCHES := blk_bias blk_input_stage blk_parallel_path blk_output_stage blk_pad_network
+
+blocks: netlist
+	for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+headroom: netlist
+	for corner in tt slow fast; do signoff sim $(CONFIG) headroom --corner $$corner || exit 1; done
 
 signoff: netlist
 	signoff run $(CONFIG)

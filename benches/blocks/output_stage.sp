@@ -22,6 +22,7 @@ let drive_p = v(drive_p)
 let drive_n = v(drive_n)
 let gate_p = v(gate_p)
 let gate_n = v(gate_n)
+* No parallel path here, so the DC error is the drive nodes' imbalance over gm1 alone.
 let offset_mv = (v(pad) - v(src)) * 1000
 let supply_ua = -i(vdd) * 1e6
 print iq_ua drive_p drive_n gate_p gate_n offset_mv supply_ua

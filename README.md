@@ -50,6 +50,8 @@ make          # netlists from the schematics, then the typical function bench wi
 make check    # tests and sign-off, as CI runs them
 ```
 
+Two more targets serve design work and are not part of CI: `make blocks` runs each block bench at typical, and `make headroom` runs the headroom deck, which prints every drive, gate and bias node with its margin to the rails, at all three corners.
+
 The project needs the SKY130 kit under `PDK_ROOT`, ngspice, xschem, GNU make, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands on the pending list.
 
 ## Files
