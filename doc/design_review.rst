@@ -91,7 +91,7 @@ Findings
      - None yet. The specification sets no limit on the disabled pad current, and the plan asks for lvt output devices. The figure is recorded here.
      - start-up bench at fast
    * - 16
-     - Mismatch in the small input half devices splits the signal between DRIVE_N and DRIVE_P unevenly (1.5 to 23% in ten samples) and shifts the quiescent current.
+     - Mismatch in the small input half devices splits the signal between DRIVE_N and DRIVE_P unevenly (up to 23% in ten samples at typical) and shifts the quiescent current.
      - minor
      - The class-AB loop absorbs the difference between the drive nodes, and the parallel path the common part. No mismatch run of the quiescent current has been made yet.
      - pending list (quiescent current under mismatch)
