@@ -15,8 +15,9 @@ rload pad 0 {rl}
 * QUIESCENT, UNLOADED
 op
 let iq_ua = @m.xdut.xoutput.xm2.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
-print iq_ua
-foreach node drive_p drive_n gate_p gate_n fb pad ref_input ref_parallel ref_follow_n ref_follow_p ref_class_ab xoutput.sense_p xoutput.sense_n xoutput.sense_ref xoutput.tail xoutput.more xoutput.less xfollow.nbias xinput.casc_n xinput.casc_p xinput.fold_bot_fb xinput.fold_bot_n xinput.fold_bot_p xinput.fold_top_fb xinput.fold_top_n xinput.fold_top_p xinput.mirror xinput.switch xinput.tail_n xinput.tail_p xparallel.x xparallel.x_ref xparallel.bias_fold xparallel.casc_p xparallel.casc_n xparallel.top_l xparallel.top_r xparallel.bottom_l xparallel.bottom_r xparallel.mirror xparallel.tail_p xparallel.tail_n
+let pad_v = v(pad)
+print iq_ua pad_v
+foreach node drive_p drive_n gate_p gate_n fb ref_input ref_parallel ref_follow_n ref_follow_p ref_class_ab xoutput.sense_p xoutput.sense_n xoutput.sense_ref xoutput.tail xoutput.more xoutput.less xfollow.nbias xinput.casc_n xinput.casc_p xinput.fold_bot_fb xinput.fold_bot_n xinput.fold_bot_p xinput.fold_top_fb xinput.fold_top_n xinput.fold_top_p xinput.mirror xinput.switch xinput.tail_n xinput.tail_p xparallel.x xparallel.x_ref xparallel.bias_fold xparallel.casc_p xparallel.casc_n xparallel.top_l xparallel.top_r xparallel.bottom_l xparallel.bottom_r xparallel.mirror xparallel.tail_p xparallel.tail_n
   let volts = v(xdut.$node)
   let to_vdd = v(vdd) - volts
   echo "node $node: $&volts V, $&to_vdd V below VDD"
