@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any design work, and the findings below were fixed in the plan or in the circuits. Later cases, from a second reading of the plan and from simulation, are added at the end. Each case names the bench or run that covers it. Bench figures are from ``signoff sim signoff/nelpad.toml BENCH --corner CORNER`` on the schematic netlists with estimated wire loads.
+The plan was reviewed against the specification before any design work, and the findings below were fixed in the plan or in the circuits. Later cases, from a second reading of the plan and from simulation, are added at the end. Each case names the bench or run that covers it. Row figures are from ``signoff run signoff/nelpad.toml`` on commit 5978b88. Block bench figures are from ``signoff sim signoff/nelpad.toml BENCH --corner CORNER`` on the same circuits, except where a case names an earlier cut. Every figure is from schematic netlists with estimated wire loads.
 
 Findings
 --------
@@ -71,17 +71,17 @@ Findings
      - The NMOS pair is 2.5/0.35 half devices with its body at its tail (own p-well). The stage's excess phase at 2 MHz is about 2 degrees at every corner.
      - blk_input_stage; stability rows
    * - 12
-     - The output PMOS at L = 0.35 um had a Cgs of only 133 fF at typical, below the 0.2 pF Cm1p.
+     - The output PMOS at L = 0.35 um had a Cgs of only 133 fF at typical in the first output-stage bench, below the 0.2 pF Cm1p.
      - serious
      - L = 0.5 um. Cgs is 263 fF at typical, and the largest ratio is 0.77.
      - compensation row
    * - 13
-     - Under mismatch the drive nodes carry up to about 200 nA of DC imbalance from the input stage and the class-AB injection. The parallel path could correct only 0.2 uA per output, saturated in some samples and left up to 19 mV of offset.
+     - Under mismatch the drive nodes carry up to about 200 nA of DC imbalance from the input stage and the class-AB injection. The parallel path could correct only 0.2 uA per output, saturated in some samples and left up to 19 mV of offset in the offset run of that cut (``signoff sim signoff/nelpad.toml offset --corner tt``).
      - serious
      - The parallel path's output range is 1 uA per output. The worst of 50 samples is 4.4 mV and sigma is 2.0 mV.
      - offset row, 50 samples
    * - 14
-     - At enable the integrating node X starts at VSS and the bias lines of the parallel path charged slowly through L = 16 and L = 20 devices. The integrator wound up, PAD ran to a rail and settled only after 20 us.
+     - At enable the integrating node X starts at VSS and the bias lines of the parallel path charged slowly through L = 16 and L = 20 devices. The integrator wound up, PAD ran to a rail and settled only after 20 us in the start-up bench of that cut.
      - serious
      - Bias lines of L = 4 and L = 8 devices at higher current, a clamp that holds X within a threshold of its reference, and a 2 uA input tail for the slew of X. Settling takes 5.6 to 7.6 us at the three corners.
      - start-up row
@@ -99,7 +99,7 @@ Findings
 Headroom runs
 -------------
 
-``signoff sim signoff/nelpad.toml headroom`` at each corner, unloaded at mid-supply, then with 5 kOhm at the THD swing extremes (VDD/2 - 0.5 V and VDD/2 + 0.5 V). Voltages in volts; the margin to VDD is VDD less the node voltage.
+``make headroom`` (``signoff sim signoff/nelpad.toml headroom`` at each corner) on commit c1eb5f3, unloaded at mid-supply, then with 5 kOhm at the THD swing extremes (VDD/2 - 0.5 V and VDD/2 + 0.5 V). Voltages in volts; the margin to VDD is VDD less the node voltage.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +148,7 @@ Headroom runs
 Disabled currents
 -----------------
 
-``signoff sim signoff/nelpad.toml startup`` at each corner, EN low, PAD held at mid-supply. The supply current includes the 10 uA that IBIAS keeps in its diode.
+``signoff sim signoff/nelpad.toml startup`` at each corner on commit c1eb5f3, EN low, PAD held at mid-supply. The supply current includes the 10 uA that IBIAS keeps in its diode.
 
 .. list-table::
    :header-rows: 1

@@ -4,13 +4,13 @@ The parallel path is a folded-cascode integrator followed by a degenerated outpu
 
 ## Outliers from a saturated output
 
-The first cut could move each output by only 0.2 uA. In the whole buffer the drive nodes carry up to about 200 nA of DC imbalance under mismatch (the input stage's small half devices and the class-AB injection mirrors), and in two of 50 samples the path saturated. The offset run at typical gave a sigma of 3.9 mV, with samples at 16.5 and 19.5 mV where X sat at the rail.
+The first cut could move each output by only 0.2 uA. In the whole buffer the drive nodes carry up to about 200 nA of DC imbalance under mismatch (the input stage's small half devices and the class-AB injection mirrors), and in two of 50 samples the path saturated. The offset run at typical (`signoff sim signoff/nelpad.toml offset --corner tt`, 50 samples) gave a sigma of 3.9 mV, with samples at 16.5 and 19.5 mV where X sat at the rail.
 
 Fix: 1.25 uA in each tail of the output pair and a four-finger copy, so that each output stands at 1 uA and can swing by as much.
 
 ## Offset of the summing circuit
 
-With the range fixed, the sigma was still 3.5 mV. The cascode mirror (nfet_01v8 1/4) carries the fold current, and its mismatch reaches the input divided by the pair's gm. Doubling the input tail to 2 uA doubles that gm, and the mirror was made 3/6, which stays saturated with 0.3 V across it. The offset run at typical gives a sigma of 2.03 mV and a worst sample of 4.4 mV over 50 samples (`signoff run signoff/nelpad.toml`, offset row). That meets the specification's 2.5 mV but not the plan's 1.5 mV target.
+With the range fixed, the sigma was still 3.5 mV. The cascode mirror (nfet_01v8 1/4) carries the fold current, and its mismatch reaches the input divided by the pair's gm. Doubling the input tail to 2 uA doubles that gm, and the mirror was made 3/6, which stays saturated with 0.3 V across it. The offset run at typical gives a sigma of 2.03 mV and a worst sample of 4.4 mV over 50 samples (`signoff run signoff/nelpad.toml` on commit 5978b88, offset row). That meets the specification's 2.5 mV but not the plan's 1.5 mV target.
 
 ## X reference
 
