@@ -2,8 +2,11 @@ CELLS := nelpad_bias nelpad_input_stage nelpad_parallel_path nelpad_followers ne
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/nelpad.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist check test signoff pending blocks headroom clean
+.PHONY: all netlist layout check test signoff pending blocks headroom clean
 
 all: netlist
 	signoff sim $(CONFIG) function --corner tt
@@ -15,6 +18,14 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/netlist $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/netlist $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Each drawn cell is one Magic Tcl script, run in build/layout so that the cells it writes stay there.
+layout: $(LAYOUTS)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null
+	@test -s $@ || { echo "magic wrote no layout for $*"; exit 1; }
 
 test:
 	python3 -m pytest -q tests
@@ -32,10 +43,11 @@ blocks: netlist
 headroom: netlist
 	for corner in tt slow fast; do signoff sim $(CONFIG) headroom --corner $$corner || exit 1; done
 
-signoff: netlist
-	signoff run $(CONFIG)
+# Every configuration is run whole, and a failure of one does not hide the others.
+signoff: netlist layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: netlist pending test signoff
+check: netlist layout pending test signoff
 
 clean:
 	rm -rf build
