@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout check test signoff pending blocks headroom clean
+.PHONY: all netlist layout check test signoff pending blocks headroom mismatch clean
 
 all: netlist
 	signoff sim $(CONFIG) function --corner tt
@@ -34,7 +34,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-# Design benches, outside CI: each block at typical, and the headroom deck at every corner.
+# Design benches, outside CI: each block at typical, the headroom deck at every corner, and mismatch runs.
 BLOCK_BENCHES := blk_bias blk_input_stage blk_parallel_path blk_output_stage blk_pad_network
 
 blocks: netlist
@@ -48,6 +48,12 @@ signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: netlist layout pending test signoff
+
+# Mismatch outside CI: offset, X against the rails, Iq and power, from the schematics.
+mismatch: netlist
+	signoff sim $(CONFIG) mismatch --corner tt --samples 400 --seed 1 -j 8 --schematic
+	signoff sim $(CONFIG) mismatch --corner slow --samples 100 --seed 1 -j 8 --schematic
+	signoff sim $(CONFIG) mismatch --corner fast --samples 100 --seed 1 -j 8 --schematic
 
 clean:
 	rm -rf build

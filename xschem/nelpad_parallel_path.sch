@@ -193,10 +193,10 @@ C {lab_pin.sym} 1380 1400 0 0 {name=l116 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1420 1430 0 1 {name=l117 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 1400 0 1 {name=l118 sig_type=std_logic lab=VSS}
 T {mirror, saturated with 0.3 V across it while it also carries the PMOS pair current} 1460 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1600 0 0 {name=C2 model=cap_mim_m3_1 W=46 L=46 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1600 0 0 {name=C2 model=cap_mim_m3_1 W=68 L=68 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1570 0 1 {name=l119 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1400 1630 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {CX, 4.2 pF, sets fc with the pair gm and the output gm} 1460 1590 0 0 0.2 0.2 {}
+T {CX, 9.2 pF, holds fc at 0.64 MOhm of degeneration} 1460 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=M30 W=10 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l121 sig_type=std_logic lab=OUT_GATE}
 C {lab_pin.sym} 2080 0 0 0 {name=l122 sig_type=std_logic lab=X}
@@ -209,11 +209,11 @@ C {lab_pin.sym} 2080 200 0 0 {name=l126 sig_type=std_logic lab=X_REF}
 C {lab_pin.sym} 2120 230 0 1 {name=l127 sig_type=std_logic lab=DEGEN_B}
 C {lab_pin.sym} 2120 200 0 1 {name=l128 sig_type=std_logic lab=VSS}
 T {degenerated pair, 1.25 uA a side} 2160 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 400 0 0 {name=R1 W=0.35 L=1400 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 400 0 0 {name=R1 W=0.35 L=700 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 370 0 1 {name=l129 sig_type=std_logic lab=DEGEN_A}
 C {lab_pin.sym} 2100 430 0 1 {name=l130 sig_type=std_logic lab=DEGEN_B}
 C {lab_pin.sym} 2080 400 0 0 {name=l131 sig_type=std_logic lab=VSS}
-T {about 1.3 MOhm so the output gm follows the resistor and not the temperature, and low so that X slews fast at a given fc, res_high_po since res_generic_po would need 27000 squares} 2160 390 0 0 0.2 0.2 {}
+T {0.64 MOhm, so that X moves about 0.8 V for each correcting microampere and keeps five sigma of the drive-node imbalance inside its range at slow; res_high_po since res_generic_po would need 13000 squares} 2160 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=M32 W=5 L=4 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 570 0 1 {name=l132 sig_type=std_logic lab=DEGEN_A}
 C {lab_pin.sym} 2080 600 0 0 {name=l133 sig_type=std_logic lab=BIAS_N}
@@ -226,19 +226,19 @@ C {lab_pin.sym} 2080 800 0 0 {name=l137 sig_type=std_logic lab=BIAS_N}
 C {lab_pin.sym} 2120 830 0 1 {name=l138 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 800 0 1 {name=l139 sig_type=std_logic lab=VSS}
 T {tail, 1.25 uA, for a wide output range} 2160 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1000 0 0 {name=M34 W=5 L=2 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1000 0 0 {name=M34 W=10 L=3 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 1030 0 1 {name=l140 sig_type=std_logic lab=OUT_GATE}
 C {lab_pin.sym} 2080 1000 0 0 {name=l141 sig_type=std_logic lab=OUT_GATE}
 C {lab_pin.sym} 2120 970 0 1 {name=l142 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 1000 0 1 {name=l143 sig_type=std_logic lab=VDD}
-T {five fingers, each output takes four} 2160 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1200 0 0 {name=M35 W=4 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {five fingers, each output takes four, lvt so that OUT_GATE leaves M30 room at slow} 2160 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1200 0 0 {name=M35 W=8 L=3 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 1230 0 1 {name=l144 sig_type=std_logic lab=DRIVE_N}
 C {lab_pin.sym} 2080 1200 0 0 {name=l145 sig_type=std_logic lab=OUT_GATE}
 C {lab_pin.sym} 2120 1170 0 1 {name=l146 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 1200 0 1 {name=l147 sig_type=std_logic lab=VDD}
 T {source into DRIVE_N, 1 uA standing, wide enough to absorb the imbalance of the drive nodes} 2160 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1400 0 0 {name=M36 W=4 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1400 0 0 {name=M36 W=8 L=3 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 1430 0 1 {name=l148 sig_type=std_logic lab=DRIVE_P}
 C {lab_pin.sym} 2080 1400 0 0 {name=l149 sig_type=std_logic lab=OUT_GATE}
 C {lab_pin.sym} 2120 1370 0 1 {name=l150 sig_type=std_logic lab=VDD}

@@ -98,8 +98,8 @@ alter vin dc = 0.9
 * The same difference taken across the whole range, over the standing current of
 * the output's source device, gives the current shift of that output.
 op
-set i_stand_p = $&@m.x1.xm36.msky130_fd_pr__pfet_01v8[id]
-set i_stand_n = $&@m.x1.xm35.msky130_fd_pr__pfet_01v8[id]
+set i_stand_p = $&@m.x1.xm36.msky130_fd_pr__pfet_01v8_lvt[id]
+set i_stand_n = $&@m.x1.xm35.msky130_fd_pr__pfet_01v8_lvt[id]
 
 alter vdrive_p dc = 0.3
 op
