@@ -1,13 +1,14 @@
-* NELPAD start-up: VDD ramp with EN high, EN rising with VDD up, into 150 pF with 5 kOhm; disabled currents
+* NELPAD start-up: VDD ramp with EN high, EN rising with VDD up, into 150 pF with 5 kOhm, at three input levels; disabled currents
 .include $ROOT/spice/nelpad.spice
 .param mode=0
+.param level=1
 
 * POWER-UP OR ENABLE
 vdd vdd 0 pwl(0 {mode == 0 ? 0 : vdd} 1u {mode == 0 ? 0 : vdd} 2u {vdd})
 ibias vdd ibias 10u
 ven en_drive 0 pwl(0 0 1u 0 2u {mode == 0 ? vdd : 0} 3u {mode == 0 ? vdd : 0} 3.02u {vdd})
 ren en_drive en 1k
-vsrc src 0 {vdd/2}
+vsrc src 0 {level == 0 ? 0.4 : (level == 1 ? vdd/2 : vdd - 0.4)}
 rsrc src in 10k
 xdut in pad en ibias vdd 0 nelpad
 rload pad 0 5k
@@ -28,20 +29,28 @@ let ipad_off_na = i(vpad) * 1e9
 print idd_off_ua ipad_off_na
 destroy all
 
-foreach m 0 1
-  alterparam mode = $m
-  reset
-  tran 5n 30u uic
-  meas tran v_final find v(pad) at=29.9u
-  let err = abs(v(pad) - v_final)
-  meas tran t_in when err=5m fall=last
-  if $m = 0
-    let settle_us = (t_in - 1u) * 1e6
-  else
-    let settle_us = (t_in - 3u) * 1e6
+* SETTLING AND EXCURSION PAST THE FINAL VALUE
+foreach lv 0 1 2
+  foreach m 0 1
+    alterparam level = $lv
+    alterparam mode = $m
+    reset
+    tran 5n 30u
+    if $m = 0
+      let t_event = 1u
+    else
+      let t_event = 3u
+    end
+    meas tran v_final find v(pad) at=29.9u
+    meas tran v_peak max v(pad) from=$&t_event to=30u
+    let err = abs(v(pad) - v_final)
+    meas tran t_in when err=5m fall=last
+    let settle_us = (t_in - t_event) * 1e6
+    let excursion_mv = (v_peak - v_final) * 1e3
+    echo "level $lv mode $m"
+    print settle_us excursion_mv
+    destroy all
   end
-  print settle_us
-  destroy all
 end
 .endc
 .end

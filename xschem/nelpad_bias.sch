@@ -14,6 +14,7 @@ C {iopin.sym} -400 -220 0 0 {name=p7 lab=REF_FOLLOW_P}
 C {iopin.sym} -400 -190 0 0 {name=p8 lab=REF_CLASS_AB}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -400 -130 0 0 {name=p10 lab=VSS}
+T {OUTPUT RELEASE DELAY} 2200 -60 0 0 0.35 0.35 {}
 T {IBIAS DIODE AND REFERENCE MIRRORS} 0 -60 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 W=10 L=2 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l_M0_D sig_type=std_logic lab=IBIAS}
@@ -60,18 +61,18 @@ C {lab_pin.sym} 20 520 0 1 {name=l_M6_B sig_type=std_logic lab=VSS}
 T {passes the diode voltage, carries no DC current} 90 510 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 520 0 0 {name=M7 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 490 0 1 {name=l_M7_D sig_type=std_logic lab=NGATE}
-C {lab_pin.sym} 500 520 0 0 {name=l_M7_G sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 500 520 0 0 {name=l_M7_G sig_type=std_logic lab=ENB_FAST}
 C {lab_pin.sym} 540 550 0 1 {name=l_M7_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 520 0 1 {name=l_M7_B sig_type=std_logic lab=VSS}
 T {holds the mirror gates at VSS while disabled} 610 510 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 520 0 0 {name=M8 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 550 0 1 {name=l_M8_D sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1060 550 0 1 {name=l_M8_D sig_type=std_logic lab=ENB_FAST}
 C {lab_pin.sym} 1020 520 0 0 {name=l_M8_G sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1060 490 0 1 {name=l_M8_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1060 520 0 1 {name=l_M8_B sig_type=std_logic lab=VDD}
 T {enable inverter, twice the NMOS for equal edges} 1130 510 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 520 0 0 {name=M9 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 490 0 1 {name=l_M9_D sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1580 490 0 1 {name=l_M9_D sig_type=std_logic lab=ENB_FAST}
 C {lab_pin.sym} 1540 520 0 0 {name=l_M9_G sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1580 550 0 1 {name=l_M9_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 520 0 1 {name=l_M9_B sig_type=std_logic lab=VSS}
@@ -104,3 +105,95 @@ C {lab_pin.sym} 1560 1070 0 0 {name=l_C8_M sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 0 1200 0 0 {name=C9 m=1 value=20f}
 C {lab_pin.sym} 0 1170 0 0 {name=l_C9_P sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 0 1230 0 0 {name=l_C9_M sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=M10 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -30 0 1 {name=l_m10_0 sig_type=std_logic lab=DELAY_REF}
+C {lab_pin.sym} 2180 0 0 0 {name=l_m10_1 sig_type=std_logic lab=NGATE}
+C {lab_pin.sym} 2220 30 0 1 {name=l_m10_2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 0 0 1 {name=l_m10_3 sig_type=std_logic lab=VSS}
+T {half of M1, 1 uA} 2260 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 200 0 0 {name=M11 W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 230 0 1 {name=l_m11_0 sig_type=std_logic lab=DELAY_REF}
+C {lab_pin.sym} 2180 200 0 0 {name=l_m11_1 sig_type=std_logic lab=DELAY_REF}
+C {lab_pin.sym} 2220 170 0 1 {name=l_m11_2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 200 0 1 {name=l_m11_3 sig_type=std_logic lab=VDD}
+T {diode for the delay source} 2260 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 400 0 0 {name=M12 W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 430 0 1 {name=l_m12_0 sig_type=std_logic lab=DELAY}
+C {lab_pin.sym} 2180 400 0 0 {name=l_m12_1 sig_type=std_logic lab=DELAY_REF}
+C {lab_pin.sym} 2220 370 0 1 {name=l_m12_2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 400 0 1 {name=l_m12_3 sig_type=std_logic lab=VDD}
+T {charges the delay capacitor with 1 uA once the references run} 2260 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 600 0 0 {name=M13 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 570 0 1 {name=l_m13_0 sig_type=std_logic lab=DELAY}
+C {lab_pin.sym} 2180 600 0 0 {name=l_m13_1 sig_type=std_logic lab=ENB_FAST}
+C {lab_pin.sym} 2220 630 0 1 {name=l_m13_2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 600 0 1 {name=l_m13_3 sig_type=std_logic lab=VSS}
+T {empties the delay capacitor while disabled} 2260 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=M14 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 30 0 1 {name=l_m14_0 sig_type=std_logic lab=DELAY_B}
+C {lab_pin.sym} 2780 0 0 0 {name=l_m14_1 sig_type=std_logic lab=DELAY}
+C {lab_pin.sym} 2820 -30 0 1 {name=l_m14_2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 0 0 1 {name=l_m14_3 sig_type=std_logic lab=VDD}
+T {threshold inverter, long so the slow edge of DELAY draws little current} 2860 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 200 0 0 {name=M15 W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 170 0 1 {name=l_m15_0 sig_type=std_logic lab=DELAY_B}
+C {lab_pin.sym} 2780 200 0 0 {name=l_m15_1 sig_type=std_logic lab=DELAY}
+C {lab_pin.sym} 2820 230 0 1 {name=l_m15_2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 200 0 1 {name=l_m15_3 sig_type=std_logic lab=VSS}
+T {threshold inverter} 2860 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 400 0 0 {name=M16 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 430 0 1 {name=l_m16_0 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 2780 400 0 0 {name=l_m16_1 sig_type=std_logic lab=DELAY_B}
+C {lab_pin.sym} 2820 370 0 1 {name=l_m16_2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 400 0 1 {name=l_m16_3 sig_type=std_logic lab=VDD}
+T {sharpens the release edge} 2860 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=M17 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 570 0 1 {name=l_m17_0 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 2780 600 0 0 {name=l_m17_1 sig_type=std_logic lab=DELAY_B}
+C {lab_pin.sym} 2820 630 0 1 {name=l_m17_2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 600 0 1 {name=l_m17_3 sig_type=std_logic lab=VSS}
+T {sharpens the release edge} 2860 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 0 0 0 {name=M18 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 30 0 1 {name=l_m18_0 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 3380 0 0 0 {name=l_m18_1 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 3420 -30 0 1 {name=l_m18_2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3420 0 0 1 {name=l_m18_3 sig_type=std_logic lab=VDD}
+T {ENB is high while EN is low} 3460 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 200 0 0 {name=M19 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 230 0 1 {name=l_m19_0 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 3380 200 0 0 {name=l_m19_1 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 3420 170 0 1 {name=l_m19_2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3420 200 0 1 {name=l_m19_3 sig_type=std_logic lab=VDD}
+T {or until the delay has run out} 3460 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 400 0 0 {name=M20 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 370 0 1 {name=l_m20_0 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 3380 400 0 0 {name=l_m20_1 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 3420 430 0 1 {name=l_m20_2 sig_type=std_logic lab=ENB_STACK}
+C {lab_pin.sym} 3420 400 0 1 {name=l_m20_3 sig_type=std_logic lab=VSS}
+T {series pair, twice the inverter NMOS} 3460 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 600 0 0 {name=M21 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 570 0 1 {name=l_m21_0 sig_type=std_logic lab=ENB_STACK}
+C {lab_pin.sym} 3380 600 0 0 {name=l_m21_1 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 3420 630 0 1 {name=l_m21_2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3420 600 0 1 {name=l_m21_3 sig_type=std_logic lab=VSS}
+T {series pair} 3460 590 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 800 0 0 {name=C10 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2200 770 0 1 {name=l_c10_a sig_type=std_logic lab=DELAY}
+C {lab_pin.sym} 2200 830 0 1 {name=l_c10_b sig_type=std_logic lab=VSS}
+T {2 pF, with 1 uA holds the followers off for about 1.8 us after the references start, so that the loop is biased before the output stage conducts} 2260 790 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2200 1040 0 0 {name=C11 m=1 value=2f}
+C {lab_pin.sym} 2200 1010 0 0 {name=l_c11_a sig_type=std_logic lab=ENB_FAST}
+C {lab_pin.sym} 2200 1070 0 0 {name=l_c11_b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2320 1040 0 0 {name=C12 m=1 value=2f}
+C {lab_pin.sym} 2320 1010 0 0 {name=l_c12_a sig_type=std_logic lab=DELAY_REF}
+C {lab_pin.sym} 2320 1070 0 0 {name=l_c12_b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2440 1040 0 0 {name=C13 m=1 value=2f}
+C {lab_pin.sym} 2440 1010 0 0 {name=l_c13_a sig_type=std_logic lab=DELAY_B}
+C {lab_pin.sym} 2440 1070 0 0 {name=l_c13_b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2560 1040 0 0 {name=C14 m=1 value=2f}
+C {lab_pin.sym} 2560 1010 0 0 {name=l_c14_a sig_type=std_logic lab=READY}
+C {lab_pin.sym} 2560 1070 0 0 {name=l_c14_b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2680 1040 0 0 {name=C15 m=1 value=2f}
+C {lab_pin.sym} 2680 1010 0 0 {name=l_c15_a sig_type=std_logic lab=ENB_STACK}
+C {lab_pin.sym} 2680 1070 0 0 {name=l_c15_b sig_type=std_logic lab=VSS}

@@ -13,8 +13,10 @@ C {iopin.sym} -600 40 0 0 {name=p2 lab=FB}
 C {iopin.sym} -600 80 0 0 {name=p3 lab=DRIVE_N}
 C {iopin.sym} -600 120 0 0 {name=p4 lab=DRIVE_P}
 C {iopin.sym} -600 160 0 0 {name=p5 lab=REF_PARALLEL}
+C {iopin.sym} -600 180 0 0 {name=p8 lab=ENB}
 C {iopin.sym} -600 200 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -600 240 0 0 {name=p7 lab=VSS}
+T {HOLD WHILE DISABLED} 3400 -200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=32 L=1 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=REF_PARALLEL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=REF_PARALLEL}
@@ -87,22 +89,22 @@ C {lab_pin.sym} -20 2200 0 0 {name=l46 sig_type=std_logic lab=SWITCH_REF}
 C {lab_pin.sym} 20 2230 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 2200 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {switch point 0.59 V, 0.66 V at slow} 60 2190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=M13 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=M13 W=40 L=1 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2430 0 1 {name=l49 sig_type=std_logic lab=X_REF}
 C {lab_pin.sym} -20 2400 0 0 {name=l50 sig_type=std_logic lab=REF_PARALLEL}
 C {lab_pin.sym} 20 2370 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 2400 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {0.25 uA} 60 2390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2600 0 0 {name=M14 W=0.5 L=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {2.5 uA, more than the 2 uA input tail, so that the diode keeps current whichever way CX pulls X_REF} 60 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2600 0 0 {name=M14 W=1.25 L=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2570 0 1 {name=l53 sig_type=std_logic lab=X_REF}
 C {lab_pin.sym} -20 2600 0 0 {name=l54 sig_type=std_logic lab=X_REF}
 C {lab_pin.sym} 20 2630 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 2600 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {sets the level of X, 0.66 V} 60 2590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2800 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {sets X_REF near 0.88 V, the middle of the range of X} 60 2590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2800 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2770 0 1 {name=l57 sig_type=std_logic lab=X_REF}
 C {lab_pin.sym} 0 2830 0 1 {name=l58 sig_type=std_logic lab=VSS}
-T {keeps the input pair's signal off X_REF} 60 2790 0 0 0.2 0.2 {}
+T {2 pF, with the 1 uA diode holds X_REF still above fc, so that the pair sees X against a quiet reference} 60 2790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=M15 W=150 L=0.2 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 30 0 1 {name=l59 sig_type=std_logic lab=BOTTOM_R}
 C {lab_pin.sym} 680 0 0 0 {name=l60 sig_type=std_logic lab=IN}
@@ -195,25 +197,25 @@ C {lab_pin.sym} 1420 1400 0 1 {name=l118 sig_type=std_logic lab=VSS}
 T {mirror, saturated with 0.3 V across it while it also carries the PMOS pair current} 1460 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1600 0 0 {name=C2 model=cap_mim_m3_1 W=68 L=68 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1570 0 1 {name=l119 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1400 1630 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {CX, 9.2 pF, holds fc at 0.64 MOhm of degeneration} 1460 1590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 1630 0 1 {name=l120 sig_type=std_logic lab=X_REF}
+T {CX, 9.2 pF, holds fc at 0.64 MOhm of degeneration. Returned to X_REF, so that X starts level with X_REF at power-up and the correction starts at zero} 1460 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=M30 W=10 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l121 sig_type=std_logic lab=OUT_GATE}
 C {lab_pin.sym} 2080 0 0 0 {name=l122 sig_type=std_logic lab=X}
 C {lab_pin.sym} 2120 30 0 1 {name=l123 sig_type=std_logic lab=DEGEN_A}
 C {lab_pin.sym} 2120 0 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {degenerated pair, 1.25 uA a side} 2160 -10 0 0 0.2 0.2 {}
+T {degenerated pair, 1.25 uA a side, its current sources into both drive nodes} 2160 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 200 0 0 {name=M31 W=10 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2120 170 0 1 {name=l125 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 170 0 1 {name=l125 sig_type=std_logic lab=OUT_REF}
 C {lab_pin.sym} 2080 200 0 0 {name=l126 sig_type=std_logic lab=X_REF}
 C {lab_pin.sym} 2120 230 0 1 {name=l127 sig_type=std_logic lab=DEGEN_B}
 C {lab_pin.sym} 2120 200 0 1 {name=l128 sig_type=std_logic lab=VSS}
-T {degenerated pair, 1.25 uA a side} 2160 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 400 0 0 {name=R1 W=0.35 L=700 model=res_high_po spiceprefix=X mult=1}
+T {degenerated pair, 1.25 uA a side, its current sinks from both drive nodes, so that both arms start together at enable} 2160 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 400 0 0 {name=R1 W=0.35 L=1400 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 370 0 1 {name=l129 sig_type=std_logic lab=DEGEN_A}
 C {lab_pin.sym} 2100 430 0 1 {name=l130 sig_type=std_logic lab=DEGEN_B}
 C {lab_pin.sym} 2080 400 0 0 {name=l131 sig_type=std_logic lab=VSS}
-T {0.64 MOhm, so that X moves about 0.8 V for each correcting microampere and keeps five sigma of the drive-node imbalance inside its range at slow; res_high_po since res_generic_po would need 13000 squares} 2160 390 0 0 0.2 0.2 {}
+T {1.3 MOhm. Both arms reach the drive nodes, so X moves about 0.8 V for each correcting microampere and keeps five sigma of the drive-node imbalance inside its range at slow. res_high_po, since res_generic_po would need 27000 squares} 2160 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=M32 W=5 L=4 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 570 0 1 {name=l132 sig_type=std_logic lab=DEGEN_A}
 C {lab_pin.sym} 2080 600 0 0 {name=l133 sig_type=std_logic lab=BIAS_N}
@@ -246,16 +248,16 @@ C {lab_pin.sym} 2120 1400 0 1 {name=l151 sig_type=std_logic lab=VDD}
 T {source into DRIVE_P, 1 uA standing} 2160 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1600 0 0 {name=M37 W=4 L=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1570 0 1 {name=l152 sig_type=std_logic lab=DRIVE_N}
-C {lab_pin.sym} 2080 1600 0 0 {name=l153 sig_type=std_logic lab=BIAS_N}
+C {lab_pin.sym} 2080 1600 0 0 {name=l153 sig_type=std_logic lab=SINK_GATE}
 C {lab_pin.sym} 2120 1630 0 1 {name=l154 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 1600 0 1 {name=l155 sig_type=std_logic lab=VSS}
-T {sink, long for output resistance} 2160 1590 0 0 0.2 0.2 {}
+T {sink, copy of the X_REF arm, long for output resistance} 2160 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1800 0 0 {name=M38 W=4 L=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1770 0 1 {name=l156 sig_type=std_logic lab=DRIVE_P}
-C {lab_pin.sym} 2080 1800 0 0 {name=l157 sig_type=std_logic lab=BIAS_N}
+C {lab_pin.sym} 2080 1800 0 0 {name=l157 sig_type=std_logic lab=SINK_GATE}
 C {lab_pin.sym} 2120 1830 0 1 {name=l158 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 1800 0 1 {name=l159 sig_type=std_logic lab=VSS}
-T {sink, long for output resistance} 2160 1790 0 0 0.2 0.2 {}
+T {sink, copy of the X_REF arm, long for output resistance} 2160 1790 0 0 0.2 0.2 {}
 T {WIRE LOADS} 1300 2100 0 0 0.4 0.4 {}
 C {devices/capa.sym} 2000 2200 0 0 {name=C15 m=1 value=2f}
 C {lab_pin.sym} 2000 2170 0 0 {name=l170 sig_type=std_logic lab=TAIL_P}
@@ -318,3 +320,93 @@ C {lab_pin.sym} 2780 0 0 0 {name=l39g sig_type=std_logic lab=CASC_N}
 C {lab_pin.sym} 2820 30 0 1 {name=l39s sig_type=std_logic lab=X}
 C {lab_pin.sym} 2820 0 0 1 {name=l39b sig_type=std_logic lab=VSS}
 T {Holds X no lower than a threshold below CASC_N. X starts at VSS after enable, and without the clamp the integrator winds up and drives PAD to a rail for several microseconds. Off in normal operation, where X stays near 0.9 V.} 2860 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=M40 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 30 0 1 {name=l_m40_0 sig_type=std_logic lab=ENL}
+C {lab_pin.sym} 3480 0 0 0 {name=l_m40_1 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 3520 -30 0 1 {name=l_m40_2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3520 0 0 1 {name=l_m40_3 sig_type=std_logic lab=VDD}
+T {local inverter for the hold devices} 3560 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 200 0 0 {name=M41 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 170 0 1 {name=l_m41_0 sig_type=std_logic lab=ENL}
+C {lab_pin.sym} 3480 200 0 0 {name=l_m41_1 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 3520 230 0 1 {name=l_m41_2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3520 200 0 1 {name=l_m41_3 sig_type=std_logic lab=VSS}
+T {local inverter for the hold devices} 3560 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 400 0 0 {name=M42 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 370 0 1 {name=l_m42_0 sig_type=std_logic lab=X}
+C {lab_pin.sym} 3480 400 0 0 {name=l_m42_1 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 3520 430 0 1 {name=l_m42_2 sig_type=std_logic lab=X_REF}
+C {lab_pin.sym} 3520 400 0 1 {name=l_m42_3 sig_type=std_logic lab=VSS}
+T {holds X at X_REF while disabled and for the hold time after enable, wide so that the integrator current drops little across it} 3560 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 600 0 0 {name=M43 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 630 0 1 {name=l_m43_0 sig_type=std_logic lab=X_REF}
+C {lab_pin.sym} 3480 600 0 0 {name=l_m43_1 sig_type=std_logic lab=ENL}
+C {lab_pin.sym} 3520 570 0 1 {name=l_m43_2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3520 600 0 1 {name=l_m43_3 sig_type=std_logic lab=VDD}
+T {keeps about 0.5 uA in the X_REF diode while the references are off, so that X_REF stays within about 0.1 V of its enabled level} 3560 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 800 0 0 {name=M44 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 830 0 1 {name=l_m44_0 sig_type=std_logic lab=TAIL_P}
+C {lab_pin.sym} 3480 800 0 0 {name=l_m44_1 sig_type=std_logic lab=ENL}
+C {lab_pin.sym} 3520 770 0 1 {name=l_m44_2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3520 800 0 1 {name=l_m44_3 sig_type=std_logic lab=VDD}
+T {weak keeper, holds the PMOS pair well at VDD while disabled so that a pad forced below VSS cannot pull it below ground, about 0.5 uA through the current switch} 3560 790 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3400 1000 0 0 {name=C33 m=1 value=2f}
+C {lab_pin.sym} 3400 970 0 0 {name=l_c33_a sig_type=std_logic lab=ENL}
+C {lab_pin.sym} 3400 1030 0 0 {name=l_c33_b sig_type=std_logic lab=VSS}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 0 0 0 {name=M47 W=10 L=3 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4220 30 0 1 {name=l_m47_0 sig_type=std_logic lab=OUT_REF}
+C {lab_pin.sym} 4180 0 0 0 {name=l_m47_1 sig_type=std_logic lab=OUT_REF}
+C {lab_pin.sym} 4220 -30 0 1 {name=l_m47_2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4220 0 0 1 {name=l_m47_3 sig_type=std_logic lab=VDD}
+T {diode of the X_REF arm, the same as M34} 4260 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 200 0 0 {name=M48 W=8 L=3 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4220 230 0 1 {name=l_m48_0 sig_type=std_logic lab=SINK_GATE}
+C {lab_pin.sym} 4180 200 0 0 {name=l_m48_1 sig_type=std_logic lab=OUT_REF}
+C {lab_pin.sym} 4220 170 0 1 {name=l_m48_2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4220 200 0 1 {name=l_m48_3 sig_type=std_logic lab=VDD}
+T {four fingers of five, as for the sources} 4260 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 400 0 0 {name=M49 W=4 L=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 370 0 1 {name=l_m49_0 sig_type=std_logic lab=SINK_GATE}
+C {lab_pin.sym} 4180 400 0 0 {name=l_m49_1 sig_type=std_logic lab=SINK_GATE}
+C {lab_pin.sym} 4220 430 0 1 {name=l_m49_2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4220 400 0 1 {name=l_m49_3 sig_type=std_logic lab=VSS}
+T {diode for the sinks, the same as M37 and M38} 4260 390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3200 1000 0 0 {name=C35 m=1 value=2f}
+C {lab_pin.sym} 3200 970 0 0 {name=l_c35_a sig_type=std_logic lab=OUT_REF}
+C {lab_pin.sym} 3200 1030 0 0 {name=l_c35_b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3100 1000 0 0 {name=C36 m=1 value=2f}
+C {lab_pin.sym} 3100 970 0 0 {name=l_c36_a sig_type=std_logic lab=SINK_GATE}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 0 0 0 {name=M50 W=1 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 30 0 1 {name=l_m50_0 sig_type=std_logic lab=TIMER}
+C {lab_pin.sym} 4580 0 0 0 {name=l_m50_1 sig_type=std_logic lab=BIAS_FOLD}
+C {lab_pin.sym} 4620 -30 0 1 {name=l_m50_2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4620 0 0 1 {name=l_m50_3 sig_type=std_logic lab=VDD}
+T {one finger of M6, 0.25 uA into the hold timer} 4660 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 200 0 0 {name=M51 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 170 0 1 {name=l_m51_0 sig_type=std_logic lab=TIMER}
+C {lab_pin.sym} 4580 200 0 0 {name=l_m51_1 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 4620 230 0 1 {name=l_m51_2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4620 200 0 1 {name=l_m51_3 sig_type=std_logic lab=VSS}
+T {empties the hold timer while disabled} 4660 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 400 0 0 {name=M52 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 430 0 1 {name=l_m52_0 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 4580 400 0 0 {name=l_m52_1 sig_type=std_logic lab=TIMER}
+C {lab_pin.sym} 4620 370 0 1 {name=l_m52_2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4620 400 0 1 {name=l_m52_3 sig_type=std_logic lab=VDD}
+T {hold inverter, long so the slow edge of TIMER draws little current} 4660 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 600 0 0 {name=M53 W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 570 0 1 {name=l_m53_0 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 4580 600 0 0 {name=l_m53_1 sig_type=std_logic lab=TIMER}
+C {lab_pin.sym} 4620 630 0 1 {name=l_m53_2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4620 600 0 1 {name=l_m53_3 sig_type=std_logic lab=VSS}
+T {hold inverter} 4660 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3100 1030 0 0 {name=l_c36_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 800 0 0 {name=C37 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4600 770 0 1 {name=l_c37_a sig_type=std_logic lab=TIMER}
+C {lab_pin.sym} 4600 830 0 1 {name=l_c37_b sig_type=std_logic lab=VSS}
+T {0.5 pF, holds X for about 1.8 us after the output is released, so that the main loop brings PAD to its target before the integrator runs and X does not wind up} 4660 790 0 0 0.2 0.2 {}
+T {HOLD TIMER} 4600 -200 0 0 0.4 0.4 {}
+C {devices/capa.sym} 4400 1000 0 0 {name=C38 m=1 value=2f}
+C {lab_pin.sym} 4400 970 0 0 {name=l_c38_a sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 4400 1030 0 0 {name=l_c38_b sig_type=std_logic lab=VSS}

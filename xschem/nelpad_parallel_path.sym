@@ -23,6 +23,9 @@ T {DRIVE_P} 75 -36 0 1 0.2 0.2 {}
 L 4 80 -10 100 -10 {}
 B 5 97.5 -12.5 102.5 -7.5 {name=REF_PARALLEL dir=inout}
 T {REF_PARALLEL} 75 -16 0 1 0.2 0.2 {}
+L 4 80 10 100 10 {}
+B 5 97.5 7.5 102.5 12.5 {name=ENB dir=inout}
+T {ENB} 75 4 0 1 0.2 0.2 {}
 L 4 0 -100 0 -80 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
 L 4 0 80 0 100 {}

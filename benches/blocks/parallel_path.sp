@@ -31,7 +31,8 @@ ifollow_p vdd_load gate_p 10u
 cwire_n drive_n 0 20f
 cwire_p drive_p 0 20f
 
-x1 in fb drive_n drive_p ref_parallel vdd 0 nelpad_parallel_path
+venb enb 0 0
+x1 in fb drive_n drive_p ref_parallel enb vdd 0 nelpad_parallel_path
 
 .control
 
@@ -145,11 +146,14 @@ let ishift_pct_n = 100*abs((i(vdrive_n) - i(vdrive_p)) - ($n_low))/$i_stand_n
 print ishift_pct_n
 alter vdrive_n dc = 1.0
 
-* REFERENCE OFF
+* DISABLED, X HELD AT X_REF
 alter iref dc = 0
+alter venb dc = $vdd_level
 op
 let off_current_na = max(abs(i(vdrive_n)), abs(i(vdrive_p)))*1e9
 let off_supply_na = abs(i(vdd))*1e9
-print off_current_na off_supply_na
+let x_hold_mv = (v(x1.x) - v(x1.x_ref))*1e3
+let x_ref_off = v(x1.x_ref)
+print off_current_na off_supply_na x_hold_mv x_ref_off
 .endc
 .end
