@@ -100,16 +100,3 @@ C {lab_pin.sym} 500 1040 0 0 {name=l_M14_G sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 540 1070 0 1 {name=l_M14_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 1040 0 1 {name=l_M14_B sig_type=std_logic lab=VSS}
 T {holds the output NMOS off} 610 1030 0 0 0.18 0.18 {}
-T {ESTIMATED WIRE LOADS} 0 1340 0 0 0.35 0.35 {}
-C {devices/capa.sym} 0 1400 0 0 {name=C1 m=1 value=20f}
-C {lab_pin.sym} 0 1370 0 0 {name=l_C1_P sig_type=std_logic lab=GATE_P}
-C {lab_pin.sym} 0 1430 0 0 {name=l_C1_M sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 520 1400 0 0 {name=C2 m=1 value=20f}
-C {lab_pin.sym} 520 1370 0 0 {name=l_C2_P sig_type=std_logic lab=GATE_N}
-C {lab_pin.sym} 520 1430 0 0 {name=l_C2_M sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1040 1400 0 0 {name=C3 m=1 value=2f}
-C {lab_pin.sym} 1040 1370 0 0 {name=l_C3_P sig_type=std_logic lab=NBIAS}
-C {lab_pin.sym} 1040 1430 0 0 {name=l_C3_M sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1560 1400 0 0 {name=C4 m=1 value=2f}
-C {lab_pin.sym} 1560 1370 0 0 {name=l_C4_P sig_type=std_logic lab=ENL}
-C {lab_pin.sym} 1560 1430 0 0 {name=l_C4_M sig_type=std_logic lab=VSS}
