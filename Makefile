@@ -5,8 +5,10 @@ CONFIG := signoff/nelpad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout check test signoff pending blocks headroom mismatch clean
+.PHONY: all netlist layout pictures check test signoff pending blocks headroom mismatch crossings clean
 
 all: netlist
 	signoff sim $(CONFIG) function --corner tt
@@ -22,10 +24,19 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 # Each drawn cell is one Magic Tcl script, run in build/layout so that the cells it writes stay there.
 layout: $(LAYOUTS)
 
+# The old cell is removed first, since Magic would load it and draw over it.
 build/layout/%.mag: layout/%.tcl
 	@mkdir -p build/layout
+	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null
 	@test -s $@ || { echo "magic wrote no layout for $*"; exit 1; }
+
+# Layout pictures for the documents, from the GDS that the extraction writes; committed under doc/.
+pictures: netlist layout
+	for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell && \
+	  $(PYTHON_EXE) tools/render_layout.py build/extracted/$$cell.gds doc/layout_$$cell.png || exit 1; \
+	done
 
 test:
 	python3 -m pytest -q tests
@@ -35,7 +46,7 @@ pending:
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
 # Design benches, outside CI: each block at typical, the headroom deck at every corner, and mismatch runs.
-BLOCK_BENCHES := blk_bias blk_input_stage blk_parallel_path blk_output_stage blk_pad_network
+BLOCK_BENCHES := blk_bias blk_input_stage blk_parallel_path blk_followers blk_output_stage blk_pad_network
 
 blocks: netlist
 	for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
@@ -54,6 +65,10 @@ mismatch: netlist
 	signoff sim $(CONFIG) mismatch --corner tt --samples 400 --seed 1 -j 8 --schematic
 	signoff sim $(CONFIG) mismatch --corner slow --samples 100 --seed 1 -j 8 --schematic
 	signoff sim $(CONFIG) mismatch --corner fast --samples 100 --seed 1 -j 8 --schematic
+
+# Crossings outside CI: each block's shortest bench and the function bench at every crossing of benches/crossings.toml.
+crossings: netlist
+	@status=0; for bench in function $(BLOCK_BENCHES); do signoff sim benches/crossings.toml $$bench || status=1; done; exit $$status
 
 clean:
 	rm -rf build
