@@ -52,7 +52,7 @@ blocks: netlist
 	for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 headroom: netlist
-	for corner in tt slow fast; do signoff sim $(CONFIG) headroom --corner $$corner || exit 1; done
+	for corner in tt slow fast; do signoff sim $(CONFIG) headroom --corner $$corner --schematic || exit 1; done
 
 # Every configuration is run whole, and a failure of one does not hide the others.
 signoff: netlist layout

@@ -1,4 +1,4 @@
-* NELPAD headroom: every drive, gate and bias node with its margin to the rails, and the output current
+* NELPAD headroom: every drive, gate and bias node with its margin to the rails, the output current, and each device's saturation margin
 .include $ROOT/spice/nelpad.spice
 .param swing=0
 .param rl=1e12
@@ -12,8 +12,11 @@ xdut in pad en ibias vdd 0 nelpad
 rload pad 0 {rl}
 
 .control
+set width=400
+
 * QUIESCENT, UNLOADED
 op
+show m : id : vds : vdsat
 let iq_ua = @m.xdut.xoutput.xm2.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
 let pad_v = v(pad)
 print iq_ua pad_v
@@ -30,6 +33,7 @@ foreach level -0.5 0.5
   alterparam swing = $level
   reset
   op
+  show m : id : vds : vdsat
   let pad_v = v(pad)
   let iload_ua = v(pad) / 5k * 1e6
   let ip_ua = -@m.xdut.xoutput.xm1.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6

@@ -28,7 +28,7 @@ C {lab_pin.sym} 20 230 0 1 {name=l5 sig_type=std_logic lab=TAIL_P}
 C {lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=REF_PARALLEL}
 C {lab_pin.sym} 20 170 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 200 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {input tail, 2 uA, sets the slew of X} 60 190 0 0 0.2 0.2 {}
+T {input tail, 2 uA, sets the slew of X. Above the switch point at slow it keeps only about 15 mV above saturation, since TAIL_P must rise to hand the tail over; the switch then steers the current and the pair it feeds is off, so the lost output resistance costs nothing} 60 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M3 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l9 sig_type=std_logic lab=BIAS_N}
 C {lab_pin.sym} -20 400 0 0 {name=l10 sig_type=std_logic lab=REF_PARALLEL}
@@ -47,12 +47,12 @@ C {lab_pin.sym} -20 800 0 0 {name=l18 sig_type=std_logic lab=BIAS_N}
 C {lab_pin.sym} 20 830 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 800 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {1 uA into BIAS_FOLD} 60 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M6 W=4 L=8 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M6 W=8 L=8 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 1 {name=l21 sig_type=std_logic lab=BIAS_FOLD}
 C {lab_pin.sym} -20 1000 0 0 {name=l22 sig_type=std_logic lab=BIAS_FOLD}
 C {lab_pin.sym} 20 970 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1000 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {strong inversion at 1 uA, sets the fold sources, L of 8 and 1 uA keep BIAS_FOLD fast at enable} 60 990 0 0 0.2 0.2 {}
+T {strong inversion at 1 uA, sets the fold sources, L of 8 and 1 uA keep BIAS_FOLD fast at enable, 2 um fingers for a low saturation voltage in the copies} 60 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M7 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l25 sig_type=std_logic lab=CASC_P}
 C {lab_pin.sym} -20 1200 0 0 {name=l26 sig_type=std_logic lab=BIAS_N}
@@ -147,18 +147,18 @@ C {lab_pin.sym} 680 1200 0 0 {name=l84 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 720 1230 0 1 {name=l85 sig_type=std_logic lab=TAIL_N}
 C {lab_pin.sym} 720 1200 0 1 {name=l86 sig_type=std_logic lab=VSS}
 T {30 um2 for offset} 760 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M22 W=6 L=8 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M22 W=12 L=8 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 30 0 1 {name=l87 sig_type=std_logic lab=TOP_L}
 C {lab_pin.sym} 1380 0 0 0 {name=l88 sig_type=std_logic lab=BIAS_FOLD}
 C {lab_pin.sym} 1420 -30 0 1 {name=l89 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 0 0 1 {name=l90 sig_type=std_logic lab=VDD}
-T {1.5 uA, six fingers of M6, long for low gm against the pair} 1460 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=M23 W=6 L=8 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+T {1.5 uA, six fingers of M6, long for low gm against the pair, 2 um fingers keep 50 mV of margin at slow} 1460 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=M23 W=12 L=8 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 230 0 1 {name=l91 sig_type=std_logic lab=TOP_R}
 C {lab_pin.sym} 1380 200 0 0 {name=l92 sig_type=std_logic lab=BIAS_FOLD}
 C {lab_pin.sym} 1420 170 0 1 {name=l93 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 200 0 1 {name=l94 sig_type=std_logic lab=VDD}
-T {1.5 uA, six fingers of M6, long for low gm against the pair} 1460 190 0 0 0.2 0.2 {}
+T {1.5 uA, six fingers of M6, long for low gm against the pair, 2 um fingers keep 50 mV of margin at slow} 1460 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 400 0 0 {name=M24 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 430 0 1 {name=l95 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1380 400 0 0 {name=l96 sig_type=std_logic lab=CASC_P}
@@ -183,18 +183,18 @@ C {lab_pin.sym} 1380 1000 0 0 {name=l108 sig_type=std_logic lab=CASC_N}
 C {lab_pin.sym} 1420 1030 0 1 {name=l109 sig_type=std_logic lab=BOTTOM_R}
 C {lab_pin.sym} 1420 1000 0 1 {name=l110 sig_type=std_logic lab=VSS}
 T {cascode} 1460 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=M28 W=3 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=M28 W=6 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1170 0 1 {name=l111 sig_type=std_logic lab=BOTTOM_L}
 C {lab_pin.sym} 1380 1200 0 0 {name=l112 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1420 1230 0 1 {name=l113 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 1200 0 1 {name=l114 sig_type=std_logic lab=VSS}
-T {mirror, saturated with 0.3 V across it while it also carries the PMOS pair current} 1460 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1400 0 0 {name=M29 W=3 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror, wide for a low saturation voltage, saturated at fast and at the lowest input common mode while it also carries the PMOS pair current} 1460 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1400 0 0 {name=M29 W=6 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1370 0 1 {name=l115 sig_type=std_logic lab=BOTTOM_R}
 C {lab_pin.sym} 1380 1400 0 0 {name=l116 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1420 1430 0 1 {name=l117 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 1400 0 1 {name=l118 sig_type=std_logic lab=VSS}
-T {mirror, saturated with 0.3 V across it while it also carries the PMOS pair current} 1460 1390 0 0 0.2 0.2 {}
+T {mirror, wide for a low saturation voltage, saturated at fast and at the lowest input common mode while it also carries the PMOS pair current} 1460 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1600 0 0 {name=C2 model=cap_mim_m3_1 W=68 L=68 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1570 0 1 {name=l119 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1400 1630 0 1 {name=l120 sig_type=std_logic lab=X_REF}
@@ -377,7 +377,7 @@ C {lab_pin.sym} 3200 970 0 0 {name=l_c35_a sig_type=std_logic lab=OUT_REF}
 C {lab_pin.sym} 3200 1030 0 0 {name=l_c35_b sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 3100 1000 0 0 {name=C36 m=1 value=2f}
 C {lab_pin.sym} 3100 970 0 0 {name=l_c36_a sig_type=std_logic lab=SINK_GATE}
-C {sky130_fd_pr/pfet_01v8.sym} 4600 0 0 0 {name=M50 W=1 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 0 0 0 {name=M50 W=2 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4620 30 0 1 {name=l_m50_0 sig_type=std_logic lab=TIMER}
 C {lab_pin.sym} 4580 0 0 0 {name=l_m50_1 sig_type=std_logic lab=BIAS_FOLD}
 C {lab_pin.sym} 4620 -30 0 1 {name=l_m50_2 sig_type=std_logic lab=VDD}
