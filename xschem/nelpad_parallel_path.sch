@@ -349,7 +349,7 @@ C {lab_pin.sym} 3520 830 0 1 {name=l_m44_0 sig_type=std_logic lab=TAIL_P}
 C {lab_pin.sym} 3480 800 0 0 {name=l_m44_1 sig_type=std_logic lab=ENL}
 C {lab_pin.sym} 3520 770 0 1 {name=l_m44_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3520 800 0 1 {name=l_m44_3 sig_type=std_logic lab=VDD}
-T {weak keeper, holds the PMOS pair well at VDD while disabled so that a pad forced below VSS cannot pull it below ground, about 0.5 uA through the current switch} 3560 790 0 0 0.2 0.2 {}
+T {weak keeper for the PMOS pair well while disabled. Its current returns through the current switch, so TAIL_P rests a switch threshold above SWITCH (0.1 V or more with PAD forced 0.5 V below VSS) instead of being dragged below ground} 3560 790 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3400 1000 0 0 {name=C33 m=1 value=2f}
 C {lab_pin.sym} 3400 970 0 0 {name=l_c33_a sig_type=std_logic lab=ENL}
 C {lab_pin.sym} 3400 1030 0 0 {name=l_c33_b sig_type=std_logic lab=VSS}
