@@ -95,12 +95,12 @@ C {lab_pin.sym} -20 2400 0 0 {name=l50 sig_type=std_logic lab=REF_PARALLEL}
 C {lab_pin.sym} 20 2370 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 2400 0 1 {name=l52 sig_type=std_logic lab=VDD}
 T {2.5 uA, more than the 2 uA input tail, so that the diode keeps current whichever way CX pulls X_REF} 60 2390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2600 0 0 {name=M14 W=1.25 L=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=M14 W=1.25 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2570 0 1 {name=l53 sig_type=std_logic lab=X_REF}
 C {lab_pin.sym} -20 2600 0 0 {name=l54 sig_type=std_logic lab=X_REF}
 C {lab_pin.sym} 20 2630 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 2600 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {sets X_REF near 0.88 V, the middle of the range of X} 60 2590 0 0 0.2 0.2 {}
+T {regular threshold, sets X_REF near 1 V, the middle of the range of X at slow} 60 2590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2800 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2770 0 1 {name=l57 sig_type=std_logic lab=X_REF}
 C {lab_pin.sym} 0 2830 0 1 {name=l58 sig_type=std_logic lab=VSS}
@@ -338,18 +338,18 @@ C {lab_pin.sym} 3480 400 0 0 {name=l_m42_1 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 3520 430 0 1 {name=l_m42_2 sig_type=std_logic lab=X_REF}
 C {lab_pin.sym} 3520 400 0 1 {name=l_m42_3 sig_type=std_logic lab=VSS}
 T {holds X at X_REF while disabled and for the hold time after enable, wide so that the integrator current drops little across it} 3560 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 600 0 0 {name=M43 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 600 0 0 {name=M43 W=0.42 L=19 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 630 0 1 {name=l_m43_0 sig_type=std_logic lab=X_REF}
 C {lab_pin.sym} 3480 600 0 0 {name=l_m43_1 sig_type=std_logic lab=ENL}
 C {lab_pin.sym} 3520 570 0 1 {name=l_m43_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3520 600 0 1 {name=l_m43_3 sig_type=std_logic lab=VDD}
-T {keeps about 0.5 uA in the X_REF diode while the references are off, so that X_REF stays within about 0.1 V of its enabled level} 3560 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 800 0 0 {name=M44 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 830 0 1 {name=l_m44_0 sig_type=std_logic lab=TAIL_P}
-C {lab_pin.sym} 3480 800 0 0 {name=l_m44_1 sig_type=std_logic lab=ENL}
-C {lab_pin.sym} 3520 770 0 1 {name=l_m44_2 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3520 800 0 1 {name=l_m44_3 sig_type=std_logic lab=VDD}
-T {weak keeper for the PMOS pair well while disabled. Its current returns through the current switch, so TAIL_P rests a switch threshold above SWITCH (0.1 V or more with PAD forced 0.5 V below VSS) instead of being dragged below ground} 3560 790 0 0 0.2 0.2 {}
+T {keeps about 0.5 uA in the X_REF diode while the references are off, so that X_REF stays near its enabled level; L of 19, since the slow model refuses 0.42/20} 3560 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 800 0 0 {name=M44 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 830 0 1 {name=l_m44_0 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3480 800 0 0 {name=l_m44_1 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 3520 770 0 1 {name=l_m44_2 sig_type=std_logic lab=TAIL_P}
+C {lab_pin.sym} 3520 800 0 1 {name=l_m44_3 sig_type=std_logic lab=VSS}
+T {takes the input tail to VSS while X is held, so that the integrator puts no current through the hold switch, and holds the PMOS pair well at VSS while disabled} 3560 790 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3400 1000 0 0 {name=C33 m=1 value=2f}
 C {lab_pin.sym} 3400 970 0 0 {name=l_c33_a sig_type=std_logic lab=ENL}
 C {lab_pin.sym} 3400 1030 0 0 {name=l_c33_b sig_type=std_logic lab=VSS}
