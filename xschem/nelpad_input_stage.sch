@@ -17,7 +17,7 @@ C {lab_pin.sym} 60 -30 0 1 {name=lm1t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=lm1g sig_type=std_logic lab=REF_INPUT}
 C {lab_pin.sym} 60 30 0 1 {name=lm1b2 sig_type=std_logic lab=REF_INPUT}
 C {lab_pin.sym} 60 0 0 1 {name=lm1k sig_type=std_logic lab=VDD}
-T {reference diode, 2 uA in two copies of the top source} 130 -10 0 0 0.2 0.2 {}
+T {reference diode, half of the 2 uA from the bias cell, 12/0.5 in two fingers} 130 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 40 160 0 0 {name=M2 W=12 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 130 0 1 {name=lm2t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 160 0 0 {name=lm2g sig_type=std_logic lab=REF_INPUT}
@@ -30,24 +30,35 @@ C {lab_pin.sym} 20 320 0 0 {name=lm3g sig_type=std_logic lab=REF_INPUT}
 C {lab_pin.sym} 60 350 0 1 {name=lm3b2 sig_type=std_logic lab=CASC_N}
 C {lab_pin.sym} 60 320 0 1 {name=lm3k sig_type=std_logic lab=VDD}
 T {one finger of the unit, 0.5 uA for the NMOS cascode bias} 130 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 40 480 0 0 {name=M4 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 40 480 0 0 {name=M4 W=0.42 L=14 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 450 0 1 {name=lm4t sig_type=std_logic lab=CASC_N}
 C {lab_pin.sym} 20 480 0 0 {name=lm4g sig_type=std_logic lab=CASC_N}
 C {lab_pin.sym} 60 510 0 1 {name=lm4b2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 60 480 0 1 {name=lm4k sig_type=std_logic lab=VSS}
-T {0.42/4, so its VGS tops the cascodes' by the 0.11 V the sinks need} 130 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 40 640 0 0 {name=M5 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {0.42/14 in strong inversion, so its VGS tops the bottom cascodes' by the 0.2 to 0.25 V the long sinks need at every corner} 130 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 40 640 0 0 {name=M5 W=0.42 L=14 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 610 0 1 {name=lm5t sig_type=std_logic lab=CASC_P}
 C {lab_pin.sym} 20 640 0 0 {name=lm5g sig_type=std_logic lab=CASC_N}
 C {lab_pin.sym} 60 670 0 1 {name=lm5b2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 60 640 0 1 {name=lm5k sig_type=std_logic lab=VSS}
-T {copy of M4, pulls the PMOS cascode bias} 130 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 40 800 0 0 {name=M6 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 60 770 0 1 {name=lm6t sig_type=std_logic lab=VDD}
+T {copy of M4, pulls 0.5 uA through the PMOS cascode bias stack} 130 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 40 800 0 0 {name=M6 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 770 0 1 {name=lm6t sig_type=std_logic lab=CASC_P_STACK1}
 C {lab_pin.sym} 20 800 0 0 {name=lm6g sig_type=std_logic lab=CASC_P}
 C {lab_pin.sym} 60 830 0 1 {name=lm6b2 sig_type=std_logic lab=CASC_P}
 C {lab_pin.sym} 60 800 0 1 {name=lm6k sig_type=std_logic lab=VDD}
-T {0.42/1, so its VSG tops the cascodes' by 0.08 V at slow and 0.13 V at fast, about 4 UT at each corner} 130 790 0 0 0.2 0.2 {}
+T {PMOS cascode bias, diode end of a stack of three 0.42 wide devices, whose upper two run in triode by design; short devices keep the top sources' drop near 0.1 V at slow and 0.14 V at fast} 130 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 800 0 0 {name=M9 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 770 0 1 {name=lm9t sig_type=std_logic lab=CASC_P_STACK2}
+C {lab_pin.sym} 400 800 0 0 {name=lm9g sig_type=std_logic lab=CASC_P}
+C {lab_pin.sym} 440 830 0 1 {name=lm9b2 sig_type=std_logic lab=CASC_P_STACK1}
+C {lab_pin.sym} 440 800 0 1 {name=lm9k sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 420 640 0 0 {name=M11 W=0.42 L=0.37 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 610 0 1 {name=lm11t sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 400 640 0 0 {name=lm11g sig_type=std_logic lab=CASC_P}
+C {lab_pin.sym} 440 670 0 1 {name=lm11b2 sig_type=std_logic lab=CASC_P_STACK2}
+C {lab_pin.sym} 440 640 0 1 {name=lm11k sig_type=std_logic lab=VDD}
+T {top of the stack, in triode by design, 0.37 long to center the top sources between their limits (50 mV above saturation at slow, 50 mV left to the cascode with DRIVE_P 0.27 V below VDD at fast)} 510 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 40 960 0 0 {name=M7 W=6 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 930 0 1 {name=lm7t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 960 0 0 {name=lm7g sig_type=std_logic lab=REF_INPUT}
@@ -60,19 +71,25 @@ C {lab_pin.sym} 20 1120 0 0 {name=lm8g sig_type=std_logic lab=SWITCH_REF}
 C {lab_pin.sym} 60 1150 0 1 {name=lm8b2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 60 1120 0 1 {name=lm8k sig_type=std_logic lab=VSS}
 T {1/2 in strong inversion, 0.71 V at slow, inside the range where both pairs work} 130 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 40 1280 0 0 {name=M17 W=12 L=2.4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 1250 0 1 {name=lm17t sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1280 0 0 {name=lm17g sig_type=std_logic lab=FOLD_REF}
+C {lab_pin.sym} 60 1310 0 1 {name=lm17b2 sig_type=std_logic lab=FOLD_REF}
+C {lab_pin.sym} 60 1280 0 1 {name=lm17k sig_type=std_logic lab=VDD}
+T {fold reference diode, one unit of the top sources at 0.5 uA, its own branch so the top sources can be long without pulling the tail and bias mirrors along} 130 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 40 1440 0 0 {name=M18 W=0.42 L=14 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 1410 0 1 {name=lm18t sig_type=std_logic lab=FOLD_REF}
+C {lab_pin.sym} 20 1440 0 0 {name=lm18g sig_type=std_logic lab=CASC_N}
+C {lab_pin.sym} 60 1470 0 1 {name=lm18b2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 60 1440 0 1 {name=lm18k sig_type=std_logic lab=VSS}
+T {copy of M4, 0.5 uA into the fold reference; an error here moves every top source alike and cancels in the drive nodes} 130 1430 0 0 0.2 0.2 {}
 T {INPUT PAIRS AND CURRENT SWITCH} 1100 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 0 0 0 {name=M10 W=10.35 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 0 0 0 {name=M10 W=8.6 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 -30 0 1 {name=lm10t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 0 0 0 {name=lm10g sig_type=std_logic lab=REF_INPUT}
-C {lab_pin.sym} 1160 30 0 1 {name=lm10b2 sig_type=std_logic lab=TAIL_SOURCE}
+C {lab_pin.sym} 1160 30 0 1 {name=lm10b2 sig_type=std_logic lab=TAIL_P}
 C {lab_pin.sym} 1160 0 0 1 {name=lm10k sig_type=std_logic lab=VDD}
-T {tail, 0.67 uA at typical for gm1 near 5 uS} 1230 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 160 0 0 {name=M11 W=2.4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 130 0 1 {name=lm11t sig_type=std_logic lab=TAIL_SOURCE}
-C {lab_pin.sym} 1120 160 0 0 {name=lm11g sig_type=std_logic lab=CASC_P}
-C {lab_pin.sym} 1160 190 0 1 {name=lm11b2 sig_type=std_logic lab=TAIL_P}
-C {lab_pin.sym} 1160 160 0 1 {name=lm11k sig_type=std_logic lab=VDD}
-T {tail cascode, so gm holds while TAIL_P follows the common mode} 1230 150 0 0 0.2 0.2 {}
+T {tail, about 0.7 uA for gm1 near 5 uS at typical; no cascode, because the switch holds TAIL_P only 0.13 V below VDD at slow and a cascode left both devices in triode} 1230 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 320 0 0 {name=M12 W=7 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 290 0 1 {name=lm12t sig_type=std_logic lab=TAIL_P}
 C {lab_pin.sym} 1120 320 0 0 {name=lm12g sig_type=std_logic lab=FB}
@@ -210,8 +227,6 @@ C {lab_pin.sym} 2280 2890 0 1 {name=lm77d sig_type=std_logic lab=TAIL_N}
 C {lab_pin.sym} 2240 2920 0 0 {name=lm77g sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 2280 2950 0 1 {name=lm77s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2280 2920 0 1 {name=lm77b sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1160 1150 0 1 {name=lm17b2 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1160 1310 0 1 {name=lm18b2 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 1440 0 0 {name=M19 W=2.5 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1160 1410 0 1 {name=lm19t sig_type=std_logic lab=FOLD_TOP_FB}
 C {lab_pin.sym} 1120 1440 0 0 {name=lm19g sig_type=std_logic lab=FB}
@@ -237,102 +252,102 @@ C {lab_pin.sym} 1160 1950 0 1 {name=lm22b2 sig_type=std_logic lab=TAIL_N}
 C {lab_pin.sym} 1160 1920 0 1 {name=lm22k sig_type=std_logic lab=TAIL_N}
 T {IN device, half for DRIVE_P} 1230 1910 0 0 0.2 0.2 {}
 T {FOLDED CASCODE} 2300 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2340 0 0 0 {name=M30 W=12 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 0 0 0 {name=M30 W=12 L=2.4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2360 -30 0 1 {name=lm30t sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2320 0 0 0 {name=lm30g sig_type=std_logic lab=REF_INPUT}
+C {lab_pin.sym} 2320 0 0 0 {name=lm30g sig_type=std_logic lab=FOLD_REF}
 C {lab_pin.sym} 2360 30 0 1 {name=lm30b2 sig_type=std_logic lab=FOLD_TOP_FB}
 C {lab_pin.sym} 2360 0 0 1 {name=lm30k sig_type=std_logic lab=VDD}
-T {top source, FB side, 1 uA unit at 0.1 V} 2430 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2340 160 0 0 {name=M31 W=12 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {top source, FB side, 0.5 uA unit, 12/2.4 in weak inversion for 1.1 mV of VT spread at 0.1 V of drop} 2430 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 160 0 0 {name=M31 W=12 L=2.4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2360 130 0 1 {name=lm31t sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2320 160 0 0 {name=lm31g sig_type=std_logic lab=REF_INPUT}
+C {lab_pin.sym} 2320 160 0 0 {name=lm31g sig_type=std_logic lab=FOLD_REF}
 C {lab_pin.sym} 2360 190 0 1 {name=lm31b2 sig_type=std_logic lab=FOLD_TOP_FB}
 C {lab_pin.sym} 2360 160 0 1 {name=lm31k sig_type=std_logic lab=VDD}
-T {top source, FB side, 1 uA unit at 0.1 V} 2430 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2340 320 0 0 {name=M32 W=12 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {top source, FB side, 0.5 uA unit, 12/2.4 in weak inversion for 1.1 mV of VT spread at 0.1 V of drop} 2430 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 320 0 0 {name=M32 W=12 L=2.4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2360 290 0 1 {name=lm32t sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2320 320 0 0 {name=lm32g sig_type=std_logic lab=REF_INPUT}
+C {lab_pin.sym} 2320 320 0 0 {name=lm32g sig_type=std_logic lab=FOLD_REF}
 C {lab_pin.sym} 2360 350 0 1 {name=lm32b2 sig_type=std_logic lab=FOLD_TOP_N}
 C {lab_pin.sym} 2360 320 0 1 {name=lm32k sig_type=std_logic lab=VDD}
-T {top source, DRIVE_N, 1 uA unit at 0.1 V} 2430 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2340 480 0 0 {name=M33 W=12 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {top source, DRIVE_N, 0.5 uA unit, 12/2.4 in weak inversion for 1.1 mV of VT spread at 0.1 V of drop} 2430 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 480 0 0 {name=M33 W=12 L=2.4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2360 450 0 1 {name=lm33t sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2320 480 0 0 {name=lm33g sig_type=std_logic lab=REF_INPUT}
+C {lab_pin.sym} 2320 480 0 0 {name=lm33g sig_type=std_logic lab=FOLD_REF}
 C {lab_pin.sym} 2360 510 0 1 {name=lm33b2 sig_type=std_logic lab=FOLD_TOP_P}
 C {lab_pin.sym} 2360 480 0 1 {name=lm33k sig_type=std_logic lab=VDD}
-T {top source, DRIVE_P, 1 uA unit at 0.1 V} 2430 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2340 640 0 0 {name=M34 W=4 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {top source, DRIVE_P, 0.5 uA unit, 12/2.4 in weak inversion for 1.1 mV of VT spread at 0.1 V of drop} 2430 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 640 0 0 {name=M34 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2360 610 0 1 {name=lm34t sig_type=std_logic lab=FOLD_TOP_FB}
 C {lab_pin.sym} 2320 640 0 0 {name=lm34g sig_type=std_logic lab=CASC_P}
 C {lab_pin.sym} 2360 670 0 1 {name=lm34b2 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 2360 640 0 1 {name=lm34k sig_type=std_logic lab=VDD}
-T {top cascode, FB side, 4/0.5} 2430 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2340 800 0 0 {name=M35 W=4 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {top cascode, FB side, 4/0.35} 2430 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 800 0 0 {name=M35 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2360 770 0 1 {name=lm35t sig_type=std_logic lab=FOLD_TOP_FB}
 C {lab_pin.sym} 2320 800 0 0 {name=lm35g sig_type=std_logic lab=CASC_P}
 C {lab_pin.sym} 2360 830 0 1 {name=lm35b2 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 2360 800 0 1 {name=lm35k sig_type=std_logic lab=VDD}
-T {top cascode, FB side, 4/0.5} 2430 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2340 960 0 0 {name=M36 W=4 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {top cascode, FB side, 4/0.35} 2430 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 960 0 0 {name=M36 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2360 930 0 1 {name=lm36t sig_type=std_logic lab=FOLD_TOP_N}
 C {lab_pin.sym} 2320 960 0 0 {name=lm36g sig_type=std_logic lab=CASC_P}
 C {lab_pin.sym} 2360 990 0 1 {name=lm36b2 sig_type=std_logic lab=DRIVE_N}
 C {lab_pin.sym} 2360 960 0 1 {name=lm36k sig_type=std_logic lab=VDD}
-T {top cascode, 4/0.5, small for the folding pole} 2430 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2340 1120 0 0 {name=M37 W=4 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {top cascode, 4/0.35, short for the folding pole and wide for 50 mV of margin with DRIVE_P 0.27 V below VDD at fast} 2430 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 1120 0 0 {name=M37 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2360 1090 0 1 {name=lm37t sig_type=std_logic lab=FOLD_TOP_P}
 C {lab_pin.sym} 2320 1120 0 0 {name=lm37g sig_type=std_logic lab=CASC_P}
 C {lab_pin.sym} 2360 1150 0 1 {name=lm37b2 sig_type=std_logic lab=DRIVE_P}
 C {lab_pin.sym} 2360 1120 0 1 {name=lm37k sig_type=std_logic lab=VDD}
-T {top cascode, 4/0.5, small for the folding pole} 2430 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 1280 0 0 {name=M38 W=2 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {top cascode, 4/0.35, short for the folding pole and wide for 50 mV of margin with DRIVE_P 0.27 V below VDD at fast} 2430 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 1280 0 0 {name=M38 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2360 1250 0 1 {name=lm38t sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 2320 1280 0 0 {name=lm38g sig_type=std_logic lab=CASC_N}
 C {lab_pin.sym} 2360 1310 0 1 {name=lm38b2 sig_type=std_logic lab=FOLD_BOT_FB}
 C {lab_pin.sym} 2360 1280 0 1 {name=lm38k sig_type=std_logic lab=VSS}
-T {bottom cascode, FB side, 2/1} 2430 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 1440 0 0 {name=M39 W=2 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {bottom cascode, FB side, 1/0.5} 2430 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 1440 0 0 {name=M39 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2360 1410 0 1 {name=lm39t sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 2320 1440 0 0 {name=lm39g sig_type=std_logic lab=CASC_N}
 C {lab_pin.sym} 2360 1470 0 1 {name=lm39b2 sig_type=std_logic lab=FOLD_BOT_FB}
 C {lab_pin.sym} 2360 1440 0 1 {name=lm39k sig_type=std_logic lab=VSS}
-T {bottom cascode, FB side, 2/1} 2430 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 1600 0 0 {name=M40 W=2 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {bottom cascode, FB side, 1/0.5} 2430 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 1600 0 0 {name=M40 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2360 1570 0 1 {name=lm40t sig_type=std_logic lab=DRIVE_N}
 C {lab_pin.sym} 2320 1600 0 0 {name=lm40g sig_type=std_logic lab=CASC_N}
 C {lab_pin.sym} 2360 1630 0 1 {name=lm40b2 sig_type=std_logic lab=FOLD_BOT_N}
 C {lab_pin.sym} 2360 1600 0 1 {name=lm40k sig_type=std_logic lab=VSS}
-T {bottom cascode, 2/1, long for output resistance at the low end of the drive range} 2430 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 1760 0 0 {name=M41 W=2 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {bottom cascode, 1/0.5, small for the folding pole, 0.1 V of margin with DRIVE_P at 0.376 V at slow} 2430 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 1760 0 0 {name=M41 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2360 1730 0 1 {name=lm41t sig_type=std_logic lab=DRIVE_P}
 C {lab_pin.sym} 2320 1760 0 0 {name=lm41g sig_type=std_logic lab=CASC_N}
 C {lab_pin.sym} 2360 1790 0 1 {name=lm41b2 sig_type=std_logic lab=FOLD_BOT_P}
 C {lab_pin.sym} 2360 1760 0 1 {name=lm41k sig_type=std_logic lab=VSS}
-T {bottom cascode, 2/1, long for output resistance at the low end of the drive range} 2430 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 1920 0 0 {name=M42 W=2 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {bottom cascode, 1/0.5, small for the folding pole, 0.1 V of margin with DRIVE_P at 0.376 V at slow} 2430 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 1920 0 0 {name=M42 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2360 1890 0 1 {name=lm42t sig_type=std_logic lab=FOLD_BOT_FB}
 C {lab_pin.sym} 2320 1920 0 0 {name=lm42g sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 2360 1950 0 1 {name=lm42b2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2360 1920 0 1 {name=lm42k sig_type=std_logic lab=VSS}
-T {mirror input, FB side, 2/0.5 for the mirror pole} 2430 1910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 2080 0 0 {name=M43 W=2 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror input, FB side, 0.42/3 in moderate inversion; longer devices match better but pull the mirror pole under 50 MHz} 2430 1910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 2080 0 0 {name=M43 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2360 2050 0 1 {name=lm43t sig_type=std_logic lab=FOLD_BOT_FB}
 C {lab_pin.sym} 2320 2080 0 0 {name=lm43g sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 2360 2110 0 1 {name=lm43b2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2360 2080 0 1 {name=lm43k sig_type=std_logic lab=VSS}
-T {mirror input, FB side, 2/0.5 for the mirror pole} 2430 2070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 2240 0 0 {name=M44 W=2 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror input, FB side, 0.42/3 in moderate inversion; longer devices match better but pull the mirror pole under 50 MHz} 2430 2070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 2240 0 0 {name=M44 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2360 2210 0 1 {name=lm44t sig_type=std_logic lab=FOLD_BOT_N}
 C {lab_pin.sym} 2320 2240 0 0 {name=lm44g sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 2360 2270 0 1 {name=lm44b2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2360 2240 0 1 {name=lm44k sig_type=std_logic lab=VSS}
-T {half of the mirror current to DRIVE_N} 2430 2230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 2400 0 0 {name=M45 W=2 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {half of the mirror current to DRIVE_N, same unit as the input side} 2430 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 2400 0 0 {name=M45 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2360 2370 0 1 {name=lm45t sig_type=std_logic lab=FOLD_BOT_P}
 C {lab_pin.sym} 2320 2400 0 0 {name=lm45g sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 2360 2430 0 1 {name=lm45b2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2360 2400 0 1 {name=lm45k sig_type=std_logic lab=VSS}
-T {half of the mirror current to DRIVE_P} 2430 2390 0 0 0.2 0.2 {}
+T {half of the mirror current to DRIVE_P, same unit as the input side} 2430 2390 0 0 0.2 0.2 {}
 T {WIRE LOADS} 3700 -380 0 0 0.3 0.3 {}
 C {devices/capa.sym} 3700 -300 0 0 {name=C1 m=1 value=20f}
 C {lab_pin.sym} 3700 -330 0 0 {name=lc1p sig_type=std_logic lab=IN}
@@ -382,6 +397,3 @@ C {lab_pin.sym} 4340 10 0 0 {name=lc17m sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 4500 -20 0 0 {name=C18 m=1 value=2f}
 C {lab_pin.sym} 4500 -50 0 0 {name=lc18p sig_type=std_logic lab=TAIL_P}
 C {lab_pin.sym} 4500 10 0 0 {name=lc18m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3700 120 0 0 {name=C19 m=1 value=2f}
-C {lab_pin.sym} 3700 90 0 0 {name=lc19p sig_type=std_logic lab=TAIL_SOURCE}
-C {lab_pin.sym} 3700 150 0 0 {name=lc19m sig_type=std_logic lab=VSS}

@@ -3,6 +3,8 @@
 * Drive levels where the loops hold them at each corner, told apart by the supply.
 .param drive_n_mid = {vdd < 1.7 ? 1.16 : (vdd > 1.9 ? 0.90 : 1.02)}
 .param drive_p_mid = {vdd < 1.7 ? 0.49 : (vdd > 1.9 ? 1.66 : 1.10)}
+.param margins = 0
+.csparam show_margins = {margins}
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -33,6 +35,8 @@ ifp vdd gate_p 10u
 op
 let level = v(vdd) - 0.3
 set cm_top = "$&level"
+let level = v(vdd) / 2
+set cm_mid = "$&level"
 let level = v(drive_n)
 set drive_n_mid = "$&level"
 let level = v(drive_p)
@@ -62,6 +66,12 @@ foreach cm 0.3 0.4 0.55 0.7 0.9 1.2 $cm_top
   if worst > $imbalance
     set imbalance = "$&worst"
   end
+
+  * net current into each held drive node, positive when the stage sources it
+  let net = i(vdrn) * 1e9
+  echo "net_n_na_$tags[$k] = $&net"
+  let net = i(vdrp) * 1e9
+  echo "net_p_na_$tags[$k] = $&net"
   let current = i(vsup) * 1e6
   if current > $supply
     set supply = "$&current"
@@ -201,5 +211,100 @@ let off = (abs(i(vdrn)) + abs(i(vdrp)) + abs(abs(i(vdrn)) - abs(i(vdrp)))) * 0.5
 echo "off_current_na = $&off"
 let off = abs(i(vsup)) * 1e9
 echo "off_supply_na = $&off"
+alter iref dc = 2u
+
+* SATURATION MARGINS
+* Printed only with margins=1 and the schematic netlist, because device names change in an extracted one.
+* A device counts at a point only while it carries a quarter of its largest current over the points.
+* M9 and M11, the upper devices of the PMOS cascode bias stack, run in triode by design and are not listed.
+if show_margins > 0
+  set devices = ( xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm8 xm17 xm18 xm10 xm12 xm13 xm14 xm15 xm16 xm50 xm70 xm19 xm20 xm21 xm22 xm30 xm31 xm32 xm33 xm34 xm35 xm36 xm37 xm38 xm39 xm40 xm41 xm42 xm43 xm44 xm45 )
+  set models = ( pfet_01v8 pfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8 pfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 pfet_01v8 pfet_01v8 pfet_01v8 pfet_01v8 pfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8_lvt nfet_01v8_lvt nfet_01v8_lvt nfet_01v8_lvt pfet_01v8 pfet_01v8 pfet_01v8 pfet_01v8 pfet_01v8 pfet_01v8 pfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 )
+  * drive swing extremes of the whole buffer at each corner (THD swing at slow, quiescent DRIVE_P at fast)
+  let drive_low = 0.95
+  let drive_high = v(vdd) - 0.65
+  if v(vdd) < 1.7
+    let drive_low = 0.376
+    let drive_high = v(vdd) - 0.465
+  end
+  if v(vdd) > 1.9
+    let drive_low = 0.85
+    let drive_high = v(vdd) - 0.27
+  end
+
+  * points: common mode, DRIVE_N, DRIVE_P
+  set point_cm = ( $cm_mid 0.3 $cm_top $cm_mid $cm_mid )
+  set point_n = ( $drive_n_mid $drive_n_mid $drive_n_mid $&drive_low $&drive_high )
+  set point_p = ( $drive_p_mid $drive_p_mid $drive_p_mid $&drive_low $&drive_high )
+  setplot const
+  let current = vector(190) * 0
+  let headroom = vector(190) * 0
+
+  set p = 0
+  repeat 5
+    let index = $p + 1
+    set k = "$&index"
+    alter vin dc = $point_cm[$k]
+    alter vfb dc = $point_cm[$k]
+    alter vdrn dc = $point_n[$k]
+    alter vdrp dc = $point_p[$k]
+    op
+    set d = 0
+    repeat 38
+      let index = $d + 1
+      set k = "$&index"
+      let slot = $p * 38 + $d
+      set s = "$&slot"
+      set name = $devices[$k]
+      set model = $models[$k]
+      let current[$s] = abs(@m.x1.{$name}.msky130_fd_pr__{$model}[id])
+      let drain = abs(@m.x1.{$name}.msky130_fd_pr__{$model}[vds])
+      let saturation = @m.x1.{$name}.msky130_fd_pr__{$model}[vdsat]
+      let headroom[$s] = (drain - saturation) * 1e3
+      let next = $d + 1
+      set d = "$&next"
+    end
+    let next = $p + 1
+    set p = "$&next"
+  end
+
+  let least = 1e3
+  set d = 0
+  repeat 38
+    let peak = 0
+    let worst = 1e4
+    set p = 0
+    repeat 5
+      let slot = $p * 38 + $d
+      set s = "$&slot"
+      if current[$s] > peak
+        let peak = current[$s]
+      end
+      let next = $p + 1
+      set p = "$&next"
+    end
+    set p = 0
+    repeat 5
+      let slot = $p * 38 + $d
+      set s = "$&slot"
+      if current[$s] >= peak / 4
+        if headroom[$s] < worst
+          let worst = headroom[$s]
+        end
+      end
+      let next = $p + 1
+      set p = "$&next"
+    end
+    let index = $d + 1
+    set k = "$&index"
+    echo "margin_mv_$devices[$k] = $&worst"
+    if worst < least
+      let least = worst
+    end
+    let next = $d + 1
+    set d = "$&next"
+  end
+  echo "margin_min_mv = $&least"
+end
 .endc
 .end

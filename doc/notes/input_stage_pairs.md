@@ -7,7 +7,7 @@ The input stage runs each pair device near 0.1 to 0.17 uA in weak to moderate in
 - The NMOS pair is unchanged: nfet_01v8_lvt 2.5/0.35 per half device, body tied to TAIL_N in its own p-well (deep n-well).
 - The PMOS pair is pfet_01v8 7/0.18 per half device, body tied to TAIL_P in its own n-well. Every pair device is a separate instance of the same size.
 - The current switch is pfet_01v8 56/0.18 with nf = 8, eight fingers of the pair device, so its VSG follows the pair over the corners. With the lvt switch of the first cut left in place, gm at slow fell to 1.5 uS at 0.4 V, because the switch took the tail before the NMOS pair could carry it.
-- The tail source gives 0.61, 0.67 and 0.69 uA at slow, typical and fast (pfet_01v8 10.35/0.5 under the tail cascode).
+- The tail source gives 0.56 to 0.60, 0.64 to 0.66 and 0.69 to 0.70 uA at slow, typical and fast over common mode (pfet_01v8 8.6/0.5). It had a cascode in the first cut, which left both devices in triode at slow once the switch held TAIL_P (see the note on the folding currents under mismatch).
 - The switch diode is 13 units of nfet_01v8 1/4 and the NMOS tail is 8 of the same units, a ratio of 0.615 (it was 4/5). This is close to the gm/Id ratio of the two pairs, 15.2 against 25.1 at typical.
 
 Single diode-connected devices at the pair currents, body at source, in the kit's models (fT taken as gm over 2 pi Cgg):
@@ -26,6 +26,8 @@ We chose the PMOS length and width as follows:
 - W = 7 um, because the lag at 2 MHz grows with the PMOS width even at common modes where that pair carries no current. This points at its gate-drain overlap, which couples IN and FB into the folding nodes. At fast the single-pole equivalent (phase_pole_mhz) was 50.9 MHz with 10 um, 53.7 MHz with 7 um and 55.6 MHz with 5 um. At 5 um gm/Id drops further at fast, so the PMOS half spread to 1.27 and gm_error_pct at fast rose to 14.1.
 
 ## Results
+
+The table below is of the folded cascode before its folding currents were cut to 0.5 uA. The note on the input stage folding currents under mismatch gives the present figures, with 5.7 degrees of excess phase at 2 MHz in place of 2.
 
 Block bench blk_input_stage (`signoff sim signoff/nelpad.toml blk_input_stage --corner tt`, then slow and fast). The bench now also steps the common mode in 50 mV steps from 0.3 V to VDD - 0.3 V and folds those points into gm_min_us, gm_max_us, gm_spread_pct and gm_error_pct.
 
@@ -56,7 +58,7 @@ We ran each pair alone, with SWITCH_REF forced to VSS (NMOS pair only) or to VDD
 | typical | 0.48 V | 1.13 V |
 | fast | 0.44 V | above VDD - 0.3 V |
 
-With both pairs and the switch in place, a 10 mV sweep at slow shows gm between 5.39 and 5.58 uS from 0.3 V to 1.32 V, so there is no dead band between 0.31 and 1.31 V. At slow the switch takes 10% of the tail at 0.57 V and 90% at 0.85 V. The PMOS pair does not run out of headroom inside it, because the switch holds TAIL_P 0.13 V below VDD, where the tail loses about 2% of its current.
+With both pairs and the switch in place, a 10 mV sweep at slow shows gm between 5.39 and 5.58 uS from 0.3 V to 1.32 V, so there is no dead band between 0.31 and 1.31 V. At slow the switch takes 10% of the tail at 0.57 V and 90% at 0.85 V. The PMOS pair does not run out of headroom inside it, because the switch holds TAIL_P 0.13 V below VDD, where the tail source still keeps 86 mV above saturation.
 
 ## Corner spread of gm
 
