@@ -1,9 +1,5 @@
 * nelpad_followers: gain into the output gates at 2 MHz, and the pull-offs while disabled
 
-* Drive levels where the loops hold them at each corner, told apart by the supply.
-.param drive_n_mid = {vdd < 1.7 ? 1.16 : (vdd > 1.9 ? 0.90 : 1.02)}
-.param drive_p_mid = {vdd < 1.7 ? 0.49 : (vdd > 1.9 ? 1.66 : 1.10)}
-
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
 vsup vdd vdd_cell 0
@@ -12,17 +8,29 @@ ifollp ref_follow_p 0 2u
 venb enb 0 0
 
 * DRIVE NODES
-* The series resistors are opened for the disabled run, so that only the pull-offs hold the drive nodes.
-vdrn drive_n_src 0 dc {drive_n_mid} ac 1
-vdrp drive_p_src 0 dc {drive_p_mid} ac 1
+* A DC servo sets each drive node so that its output device carries the 200 uA of
+* quiescent current, as the class-AB loop does in the buffer, at any process and
+* temperature. The chokes open the servos at every AC frequency used here, and the
+* large capacitors apply the AC drive. The series resistors are opened for the
+* disabled run, so that only the pull-offs hold the drive nodes.
+bservo_n servo_n 0 v = {vdd/2} - 1e5 * (i(vsense_n) - 200u)
+bservo_p servo_p 0 v = {vdd/2} + 1e5 * (i(vsense_p) - 200u)
+lservo_n servo_n drive_n_src 1e9
+lservo_p servo_p drive_p_src 1e9
 rdrn drive_n_src drive_n 1m
 rdrp drive_p_src drive_p 1m
+cac_n ac_n drive_n 1
+cac_p ac_p drive_p 1
+vac_n ac_n 0 dc 0 ac 1
+vac_p ac_p 0 dc 0 ac 1
 
 x1 drive_n drive_p gate_n gate_p ref_follow_n ref_follow_p enb vdd_cell 0 nelpad_followers
 
 * OUTPUT PAIR AND CM2 FIXTURES
-xmp pad gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=0.5 nf=48
-xmn pad gate_n 0 0 sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12
+vsense_p vdd source_p 0
+vsense_n source_n 0 0
+xmp pad gate_p source_p source_p sky130_fd_pr__pfet_01v8_lvt w=480 l=0.5 nf=48
+xmn pad gate_n source_n source_n sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12
 xcp gate_p pad sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 xcn gate_n pad sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 vpad pad_src 0 {vdd/2}
@@ -40,6 +48,10 @@ let level = v(gate_p)
 echo "gate_p_v = $&level"
 let level = v(gate_n)
 echo "gate_n_v = $&level"
+let level = v(drive_p)
+echo "drive_p_v = $&level"
+let level = v(drive_n)
+echo "drive_n_v = $&level"
 let current = i(vsup) * 1e6
 echo "supply_ua = $&current"
 
