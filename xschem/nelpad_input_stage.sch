@@ -329,13 +329,13 @@ C {lab_pin.sym} 2360 1890 0 1 {name=lm42t sig_type=std_logic lab=FOLD_BOT_FB}
 C {lab_pin.sym} 2320 1920 0 0 {name=lm42g sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 2360 1950 0 1 {name=lm42b2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2360 1920 0 1 {name=lm42k sig_type=std_logic lab=VSS}
-T {mirror input, FB side, 0.42/3 in moderate inversion; longer devices match better but pull the mirror pole under 50 MHz} 2430 1910 0 0 0.2 0.2 {}
+T {mirror input, FB side, 1/4 in moderate inversion; longer devices match better but pull the mirror pole down} 2430 1910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 2080 0 0 {name=M43 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2360 2050 0 1 {name=lm43t sig_type=std_logic lab=FOLD_BOT_FB}
 C {lab_pin.sym} 2320 2080 0 0 {name=lm43g sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 2360 2110 0 1 {name=lm43b2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2360 2080 0 1 {name=lm43k sig_type=std_logic lab=VSS}
-T {mirror input, FB side, 0.42/3 in moderate inversion; longer devices match better but pull the mirror pole under 50 MHz} 2430 2070 0 0 0.2 0.2 {}
+T {mirror input, FB side, 1/4 in moderate inversion; longer devices match better but pull the mirror pole down} 2430 2070 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 2240 0 0 {name=M44 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2360 2210 0 1 {name=lm44t sig_type=std_logic lab=FOLD_BOT_N}
 C {lab_pin.sym} 2320 2240 0 0 {name=lm44g sig_type=std_logic lab=MIRROR}
@@ -348,52 +348,3 @@ C {lab_pin.sym} 2320 2400 0 0 {name=lm45g sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 2360 2430 0 1 {name=lm45b2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2360 2400 0 1 {name=lm45k sig_type=std_logic lab=VSS}
 T {half of the mirror current to DRIVE_P, same unit as the input side} 2430 2390 0 0 0.2 0.2 {}
-T {WIRE LOADS} 3700 -380 0 0 0.3 0.3 {}
-C {devices/capa.sym} 3700 -300 0 0 {name=C1 m=1 value=20f}
-C {lab_pin.sym} 3700 -330 0 0 {name=lc1p sig_type=std_logic lab=IN}
-C {lab_pin.sym} 3700 -270 0 0 {name=lc1m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 4020 -300 0 0 {name=C3 m=1 value=20f}
-C {lab_pin.sym} 4020 -330 0 0 {name=lc3p sig_type=std_logic lab=DRIVE_N}
-C {lab_pin.sym} 4020 -270 0 0 {name=lc3m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 4180 -300 0 0 {name=C4 m=1 value=20f}
-C {lab_pin.sym} 4180 -330 0 0 {name=lc4p sig_type=std_logic lab=DRIVE_P}
-C {lab_pin.sym} 4180 -270 0 0 {name=lc4m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 4500 -300 0 0 {name=C6 m=1 value=2f}
-C {lab_pin.sym} 4500 -330 0 0 {name=lc6p sig_type=std_logic lab=CASC_N}
-C {lab_pin.sym} 4500 -270 0 0 {name=lc6m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3700 -160 0 0 {name=C7 m=1 value=2f}
-C {lab_pin.sym} 3700 -190 0 0 {name=lc7p sig_type=std_logic lab=CASC_P}
-C {lab_pin.sym} 3700 -130 0 0 {name=lc7m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3860 -160 0 0 {name=C8 m=1 value=2f}
-C {lab_pin.sym} 3860 -190 0 0 {name=lc8p sig_type=std_logic lab=FOLD_BOT_FB}
-C {lab_pin.sym} 3860 -130 0 0 {name=lc8m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 4020 -160 0 0 {name=C9 m=1 value=2f}
-C {lab_pin.sym} 4020 -190 0 0 {name=lc9p sig_type=std_logic lab=FOLD_BOT_N}
-C {lab_pin.sym} 4020 -130 0 0 {name=lc9m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 4180 -160 0 0 {name=C10 m=1 value=2f}
-C {lab_pin.sym} 4180 -190 0 0 {name=lc10p sig_type=std_logic lab=FOLD_BOT_P}
-C {lab_pin.sym} 4180 -130 0 0 {name=lc10m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 4340 -160 0 0 {name=C11 m=1 value=2f}
-C {lab_pin.sym} 4340 -190 0 0 {name=lc11p sig_type=std_logic lab=FOLD_TOP_FB}
-C {lab_pin.sym} 4340 -130 0 0 {name=lc11m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 4500 -160 0 0 {name=C12 m=1 value=2f}
-C {lab_pin.sym} 4500 -190 0 0 {name=lc12p sig_type=std_logic lab=FOLD_TOP_N}
-C {lab_pin.sym} 4500 -130 0 0 {name=lc12m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3700 -20 0 0 {name=C13 m=1 value=2f}
-C {lab_pin.sym} 3700 -50 0 0 {name=lc13p sig_type=std_logic lab=FOLD_TOP_P}
-C {lab_pin.sym} 3700 10 0 0 {name=lc13m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3860 -20 0 0 {name=C14 m=1 value=2f}
-C {lab_pin.sym} 3860 -50 0 0 {name=lc14p sig_type=std_logic lab=MIRROR}
-C {lab_pin.sym} 3860 10 0 0 {name=lc14m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 4020 -20 0 0 {name=C15 m=1 value=2f}
-C {lab_pin.sym} 4020 -50 0 0 {name=lc15p sig_type=std_logic lab=SWITCH}
-C {lab_pin.sym} 4020 10 0 0 {name=lc15m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 4180 -20 0 0 {name=C16 m=1 value=2f}
-C {lab_pin.sym} 4180 -50 0 0 {name=lc16p sig_type=std_logic lab=SWITCH_REF}
-C {lab_pin.sym} 4180 10 0 0 {name=lc16m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 4340 -20 0 0 {name=C17 m=1 value=2f}
-C {lab_pin.sym} 4340 -50 0 0 {name=lc17p sig_type=std_logic lab=TAIL_N}
-C {lab_pin.sym} 4340 10 0 0 {name=lc17m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 4500 -20 0 0 {name=C18 m=1 value=2f}
-C {lab_pin.sym} 4500 -50 0 0 {name=lc18p sig_type=std_logic lab=TAIL_P}
-C {lab_pin.sym} 4500 10 0 0 {name=lc18m sig_type=std_logic lab=VSS}
