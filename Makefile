@@ -49,7 +49,7 @@ pending:
 BLOCK_BENCHES := blk_bias blk_input_stage blk_parallel_path blk_followers blk_output_stage blk_pad_network
 
 blocks: netlist
-	for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --schematic || exit 1; done
 
 headroom: netlist
 	for corner in tt slow fast; do signoff sim $(CONFIG) headroom --corner $$corner --schematic || exit 1; done
