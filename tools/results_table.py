@@ -2,9 +2,22 @@ import argparse
 import pathlib
 import subprocess
 import sys
+import tomllib
 
 BEGIN = "<!-- results begin -->"
 END = "<!-- results end -->"
+
+
+def netlist_note(config):
+    # Which cells the run simulated from their extracted layouts, as the configuration lists them.
+    settings = tomllib.loads(pathlib.Path(config).read_text())
+    cells = settings["library"]["cells"]
+    drawn = [cell["name"] for cell in settings.get("cell", []) if cell.get("layout")]
+    schematic = [cell for cell in cells if cell not in drawn]
+    if not drawn:
+        return "schematic netlists with estimated wire loads."
+    return (f"{', '.join(drawn)} from their extracted layouts, "
+            f"{', '.join(schematic)} as schematics with estimated wire loads.")
 
 
 def main():
@@ -12,6 +25,7 @@ def main():
     parser.add_argument("table", nargs="?", default="build/signoff/nelpad/spec/table.md")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--run", required=True, help="the command that made the table, as it is to be named")
+    parser.add_argument("--config", default="signoff/nelpad.toml")
     args = parser.parse_args()
 
     table = pathlib.Path(args.table)
@@ -28,7 +42,7 @@ def main():
         sys.exit(f"{readme} has no result markers")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    note = f"From `{args.run}` on commit {commit}, schematic netlists with estimated wire loads."
+    note = f"From `{args.run}` on commit {commit}: {netlist_note(args.config)}"
     readme.write_text(f"{head}{BEGIN}\n{note}\n\n{rows}\n{END}{tail}")
 
 

@@ -41,18 +41,32 @@ From `signoff run signoff/nelpad.toml` on commit 5978b88, schematic netlists wit
 | Peaking up to 1 nF | at most 6 | 5.314 | dB | tt | 3.973 | 5.314 | met on the schematic (stretch) |
 <!-- results end -->
 
-Every figure above comes from schematic netlists with estimated wire loads. No cell is drawn yet, so no row has been judged on extracted transistors. Rows that miss are listed with their measured figures in `signoff/pending`, which CI prints.
+The input stage, the followers and the output stage are drawn in Magic, and every whole-buffer bench simulates their extracted netlists. The bias cell, the parallel path and the pad network are still schematics with estimated wire loads. Each drawn cell also signs off alone in its own configuration (`signoff/nelpad_input_stage.toml`, `signoff/nelpad_followers.toml`, `signoff/nelpad_output_stage.toml`), with both DRC decks, LVS and one row of its own on the extracted netlist. Rows that miss are listed with their measured figures in `signoff/pending`, which CI prints.
+
+| Drawn cell | Layout |
+|---|---|
+| nelpad_input_stage | ![input stage](doc/layout_nelpad_input_stage.png) |
+| nelpad_followers | ![followers](doc/layout_nelpad_followers.png) |
+| nelpad_output_stage | ![output stage](doc/layout_nelpad_output_stage.png) |
 
 ## Set-up
 
 ```
 make          # netlists from the schematics, then the typical function bench with its figures
-make check    # tests and sign-off, as CI runs them
+make check    # layouts, tests and sign-off of every configuration, as CI runs them
 ```
 
-Two more targets serve design work and are not part of CI: `make blocks` runs each block bench at typical, and `make headroom` runs the headroom deck, which prints every drive, gate and bias node with its margin to the rails, at all three corners.
+These targets serve design work and are not part of CI:
 
-The project needs the SKY130 kit under `PDK_ROOT`, ngspice, xschem, GNU make, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands on the pending list.
+| Target | What it runs |
+|---|---|
+| `make blocks` | each block bench at typical, on the schematics |
+| `make headroom` | the headroom deck at three corners: every drive, gate and bias node with its margin to the rails, and each conducting device's margin above saturation |
+| `make mismatch` | 400 mismatch samples at typical and 100 each at slow and fast: offset, the parallel path's node X against the rails, quiescent current and power |
+| `make crossings` | each block's shortest bench and the function bench at the crossings of process, supply, temperature and passives in `benches/crossings.toml` |
+| `make pictures` | the layout pictures in `doc/`, written by `tools/render_layout.py` from the extracted GDS |
+
+The project needs the SKY130 kit under `PDK_ROOT`, ngspice, xschem, Magic, KLayout's Python module (`PYTHON_EXE` for the pictures), GNU make, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the sign-off command that judges every row of the specification and checks the drawn cells. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands on the pending list.
 
 ## Files
 
@@ -60,8 +74,10 @@ The project needs the SKY130 kit under `PDK_ROOT`, ngspice, xschem, GNU make, Py
 |---|---|
 | `xschem/` | leaf cells as xschem schematics with their symbols |
 | `spice/nelpad.spice` | the top cell, hand-written SPICE |
-| `benches/` | one ngspice deck a specification row, the headroom deck, and block benches in `benches/blocks/` |
-| `nelpad/` | measurement of peaking, supply rejection and THD from the raw files of the benches |
+| `layout/` | one Magic Tcl script for each drawn cell |
+| `benches/` | one ngspice deck a specification row, design decks (headroom, loop gain, mismatch, disabled states), block benches in `benches/blocks/`, and the crossings configuration |
+| `nelpad/` | measurement of peaking, supply rejection, THD, saturation margins and the compensation ratio from what the benches write |
 | `tests/` | tests of the measurement code with known answers, cases in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and notes on design failures |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `tools/` | the README results table and the layout pictures |
+| `doc/` | design review, notes on design failures, layout pictures |
