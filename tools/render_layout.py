@@ -17,11 +17,11 @@ def render(gds, png):
     view.load_layout(gds)
     view.load_layer_props(layer_properties)
     view.max_hier()
-    view.zoom_fit()
 
-    box = view.box()
-    height = max(int(WIDTH * box.height() / box.width()), 1)
-    view.save_image(png, WIDTH, height)
+    # The picture takes the cell's own proportions, with a small margin.
+    box = view.cellview(0).cell.dbbox()
+    height = max(int(WIDTH * box.height() / box.width()), 1) + 20
+    view.save_image(png, WIDTH + 20, height)
 
 
 if __name__ == "__main__":
