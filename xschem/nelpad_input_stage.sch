@@ -293,13 +293,13 @@ C {lab_pin.sym} 2360 930 0 1 {name=lm36t sig_type=std_logic lab=FOLD_TOP_N}
 C {lab_pin.sym} 2320 960 0 0 {name=lm36g sig_type=std_logic lab=CASC_P}
 C {lab_pin.sym} 2360 990 0 1 {name=lm36b2 sig_type=std_logic lab=DRIVE_N}
 C {lab_pin.sym} 2360 960 0 1 {name=lm36k sig_type=std_logic lab=VDD}
-T {top cascode, 4/0.35, short for the folding pole and wide for 50 mV of margin with DRIVE_P 0.27 V below VDD at fast} 2430 950 0 0 0.2 0.2 {}
+T {top cascode into DRIVE_N, 4/0.35, short for the folding pole and wide for margin} 2430 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2340 1120 0 0 {name=M37 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2360 1090 0 1 {name=lm37t sig_type=std_logic lab=FOLD_TOP_P}
 C {lab_pin.sym} 2320 1120 0 0 {name=lm37g sig_type=std_logic lab=CASC_P}
 C {lab_pin.sym} 2360 1150 0 1 {name=lm37b2 sig_type=std_logic lab=DRIVE_P}
 C {lab_pin.sym} 2360 1120 0 1 {name=lm37k sig_type=std_logic lab=VDD}
-T {top cascode, 4/0.35, short for the folding pole and wide for 50 mV of margin with DRIVE_P 0.27 V below VDD at fast} 2430 1110 0 0 0.2 0.2 {}
+T {top cascode, 4/0.35, short for the folding pole and wide for margin. In the whole buffer at fast DRIVE_P sits 0.26 V below VDD and this device keeps 48 mV above saturation, the most that the top sources leave it} 2430 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 1280 0 0 {name=M38 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2360 1250 0 1 {name=lm38t sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 2320 1280 0 0 {name=lm38g sig_type=std_logic lab=CASC_N}
