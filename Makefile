@@ -66,9 +66,9 @@ mismatch: netlist
 	signoff sim $(CONFIG) mismatch --corner slow --samples 100 --seed 1 -j 8 --schematic
 	signoff sim $(CONFIG) mismatch --corner fast --samples 100 --seed 1 -j 8 --schematic
 
-# Crossings outside CI: each block's shortest bench and the function bench at every crossing of benches/crossings.toml.
+# Crossings outside CI: each block's shortest bench, the function, loop-gain and step benches at every crossing of benches/crossings.toml.
 crossings: netlist
-	@status=0; for bench in function $(BLOCK_BENCHES); do signoff sim benches/crossings.toml $$bench || status=1; done; exit $$status
+	@status=0; for bench in function loopgain step $(BLOCK_BENCHES); do signoff sim benches/crossings.toml $$bench || status=1; done; exit $$status
 
 clean:
 	rm -rf build
