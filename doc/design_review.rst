@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any design work, and the findings below were fixed in the plan or in the circuits. Later cases, from a second reading of the plan and from simulation, are added at the end. Each case names the bench or run that covers it. Row figures are from ``signoff run signoff/nelpad.toml`` on commit 5978b88. Block bench figures are from ``signoff sim signoff/nelpad.toml BENCH --corner CORNER`` on the same circuits, except where a case names an earlier cut. Every figure is from schematic netlists with estimated wire loads.
+The plan was reviewed against the specification before any design work, and the findings below were fixed in the plan or in the circuits. Later cases, from a second reading of the plan and from simulation, are added at the end of the first table. The first build was then reviewed again, and so was the change that answered that review; their findings have tables of their own. Each case names the bench or run that covers it.
+
+In the first table, row figures are from ``signoff run signoff/nelpad.toml`` on commit 5978b88 and block bench figures from ``signoff sim signoff/nelpad.toml BENCH --corner CORNER`` on the same circuits, except where a case names an earlier cut. Those figures are from schematic netlists with estimated wire loads. Figures in the later tables name their own runs.
 
 Findings
 --------
@@ -63,8 +65,8 @@ Findings
    * - 10
      - Rows that bind on extracted transistors (peaking, bandwidth, supply rejection, and the model's agreement) are judged in a configuration that may hold only schematics, and removing the wire loads of a drawn cell would even improve them.
      - serious
-     - Not built yet, since no cell is drawn. When a cell is drawn, it gets its layout key in signoff/nelpad.toml, so that its extracted netlist replaces the schematic in every whole-buffer bench, and its estimated wire loads are removed in the same change. A drawn cell whose extracted netlist is missing must fail the run.
-     - pending list (extracted rows)
+     - Each drawn cell has its layout key in signoff/nelpad.toml, so that its extracted netlist replaces the schematic in every whole-buffer bench, and its schematic has lost its estimated wire loads. A drawn cell whose layout is missing fails the run. The followers and the input stage are drawn; see the pending list for the rest.
+     - every whole-buffer row; pending list (extracted rows)
    * - 11
      - The plan's nfet_01v8_lvt 20/2 input pair has an fT of about 6 MHz at 0.2 uA. The input stage lagged 44 degrees at 10 MHz.
      - serious
@@ -78,8 +80,8 @@ Findings
    * - 13
      - Under mismatch the drive nodes carry up to about 200 nA of DC imbalance from the input stage and the class-AB injection. The parallel path could correct only 0.2 uA per output, saturated in some samples and left up to 19 mV of offset in the offset run of that cut (``signoff sim signoff/nelpad.toml offset --corner tt``).
      - serious
-     - The parallel path's output range is 1 uA per output. The worst of 50 samples is 4.4 mV and sigma is 2.0 mV.
-     - offset row, 50 samples
+     - The parallel path's output range was raised to 1 uA per output, which passed 50 samples. It still saturated in rare samples; see R1 below.
+     - offset row, now 200 samples
    * - 14
      - At enable the integrating node X starts at VSS and the bias lines of the parallel path charged slowly through L = 16 and L = 20 devices. The integrator wound up, PAD ran to a rail and settled only after 20 us in the start-up bench of that cut.
      - serious
@@ -88,18 +90,302 @@ Findings
    * - 15
      - With EN low, the lvt output devices leak into PAD at the fast corner (85 C). With PAD held at mid-supply, 5.4 uA flows, against 13 nA at typical.
      - minor
-     - None yet. The specification sets no limit on the disabled pad current, and the plan asks for lvt output devices. The figure is recorded here.
+     - None. The specification sets no limit on the disabled pad current, and the plan asks for lvt output devices. The figure is recorded under "Disabled currents" below.
      - start-up bench at fast
    * - 16
      - Mismatch in the small input half devices splits the signal between DRIVE_N and DRIVE_P unevenly (up to 23% in ten samples at typical) and shifts the quiescent current.
      - minor
-     - The class-AB loop absorbs the difference between the drive nodes, and the parallel path the common part. No mismatch run of the quiescent current has been made yet.
-     - pending list (quiescent current under mismatch)
+     - The class-AB loop absorbs the difference between the drive nodes, and the parallel path the common part. The quiescent current under mismatch is R2 below.
+     - ``make mismatch``
+
+Review of the first build
+-------------------------
+
+The first build was run again with operating points of every device, broken-loop gain at each corner, mismatch at all three corners, crossings, a noise run and cases of enable and overdrive. Its nine findings and what was done about each follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 40 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The parallel path saturated under mismatch: 10 of 400 samples at tt and 32 of 100 at slow put X at its rail, and the offset sigma over 200 samples was 5.5 mV.
+     - serious
+     - Both arms of the output pair now reach the drive nodes through lvt mirrors, so X moves 0.84 V for each correcting microampere instead of 1.9 V, and the X arm keeps its headroom at slow. X_REF sits near 0.98 V, the middle of X's range. CX is 9.2 pF to hold fc. The input stage's folding currents were matched (drive-node imbalance 24 to 28 nA sigma instead of 92 to 112 nA) and the class-AB injection cascoded and balanced (its net current into each drive node is 0.5, 4.2 and -2.2 nA at tt, slow and fast with 20 nA sigma, instead of -61 nA with 59 nA sigma). With these, the correction reaches -400 nA to +1.0 uA at slow before the offset passes 1.3 mV, against a drive-node imbalance of 75 nA sigma there (5.3 sigma on the tighter side). No sample puts X at a rail. See the notes on the parallel path's offset and on the input stage's folding match.
+     - offset row (200 samples); ``make mismatch`` (table below)
+   * - R2
+     - The quiescent current was not held under mismatch: 20% sigma over 50 samples, 141 to 346 uA.
+     - serious
+     - The sense replicas are whole fingers of the output devices at their length (1/12 of the PMOS and 1/6 of the NMOS), beside them in the layout. Iq sigma is 16.4 uA (7.9%) over 400 samples at tt, from 163 to 260 uA, and the worst sample's power is 0.72 mW. The typical power rose from 0.51 to 0.60 mW with the larger sense currents. See the note on the class-AB control under mismatch.
+     - ``make mismatch`` (table below); power row
+   * - R3
+     - Enabling after a long disable threw PAD to the rail, because X rested at 0.09 V.
+     - serious
+     - X is held at X_REF while disabled and for 1.8 us after the release, the output stays off for 1.8 us after the references start, CX returns to X_REF and both output arms start together. The excursion past the final value is 6 to 41 mV at mid-supply and VDD - 0.4 V, but 150 to 395 mV with the input at 0.4 V, against the project's 50 mV. See the note on start-up and enable.
+     - project row enable_excursion at every corner (pending list)
+   * - R4
+     - A floating well went below ground while disabled: the parallel path's PMOS pair well reached -0.77 V with PAD forced 0.5 V below VSS.
+     - minor
+     - While X is held (and so while disabled), the parallel path's input tail and with it that well are taken to VSS. The input stage's pair wells and the followers' wells were checked in the same case.
+     - disabled bench at every corner (table below)
+   * - R5
+     - Saturation margins at slow were thin: input tail 11 mV, its cascode 6.5 mV, folding sources 10 to 37 mV.
+     - minor
+     - The headroom deck prints every conducting device's margin (``nelpad.margins``). The input stage's tail lost its cascode and its folding devices were resized; the parallel path's fold sources and mirror were widened. The parallel path's input tail source keeps 16 mV at slow above the switch point, with the reason beside the device.
+     - ``make headroom`` (table below)
+   * - R6
+     - Two notes called the parallel path's saturation fixed and gave 0.3 V across its mirror.
+     - minor
+     - Both notes were rewritten with the runs that show the new figures.
+     - the notes
+   * - R7
+     - Input noise above one 12-bit LSB (646 uV rms from 10 Hz to 1 MHz at tt), led by the input stage's folding mirror.
+     - observation
+     - No row binds it. The folding sinks are now 1/4 instead of 2/0.5, four times the gate area. The model and the datasheet will report the noise.
+     - model and datasheet (pending list)
+   * - R8
+     - Supply rejection above crossover: 11 to 13 dB at 1 MHz against the 20 dB stretch rows.
+     - observation
+     - Not attempted yet. The stretch rows stay on the pending list with their figures.
+     - psrr stretch rows
+   * - R9
+     - fu/fc was 12.2 at fast with 150 pF, at its bound of 12.
+     - minor
+     - With 150 pF the outer crossover is 1.84, 1.68 and 1.91 MHz and the phase margin 61, 64 and 59 degrees at tt, slow and fast; fc is 121, 101 and 135 kHz. fu/fc is 15.2, 16.7 and 14.1. At the passive crossings it is 13.9 (low) and 18.0 (high).
+     - loopgain and blk_parallel_path benches at each corner; crossings
+
+The loop-gain figures are from ``signoff sim signoff/nelpad.toml loopgain`` (drawn cells extracted) and ``blk_parallel_path --schematic`` at each corner on commit 047f45c, and from ``signoff sim benches/crossings.toml loopgain`` at the two passive crossings on commit c6a2cbd.
+
+Review of the start-up change
+-----------------------------
+
+The change made for R1 and R3 (both output arms, CX returned to X_REF, the release delay, the X hold) was reviewed with only the specification, the plan and a description of the change to hand. The cases were worked with single-device runs of the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 40 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - X_REF at 0.87 V was near the bottom of X's linear range at slow: below X_REF the range ended after 0.22 V, where the X-side sink leaves saturation and the transconductance rises fourfold.
+     - serious
+     - X_REF is a regular-threshold diode near 0.98 V at every corner, the middle of X's range at slow.
+     - ``make mismatch`` (X's distance to both rails)
+   * - C2
+     - The hold switch could not short X to X_REF at slow while the integrator drove up to 2 uA through it.
+     - serious
+     - The integrator's input tail is taken to VSS while X is held, so the switch only equalises CX.
+     - start-up bench
+   * - C3
+     - pfet_01v8 0.42/20 stops ngspice at ss ("Pclm is not positive").
+     - serious
+     - The keeper is 0.42/19; the well keeper was replaced by the tail switch of C2.
+     - every bench at slow
+   * - C4
+     - With EN tied to a supply that ramps slower than about 11 us, the release delay and the hold run out before VDD reaches the 1.36 V the loop needs, and the integrator can wind up.
+     - serious
+     - Not fixed. There is no supply-good detector, and the start-up bench ramps VDD in 1 us.
+     - pending list (slow supply ramp)
+   * - C5
+     - Any EN low pulse, however short, restarts the whole sequence: PAD is high impedance for 1.9 us and X loses its state.
+     - minor
+     - None. No row sets the recovery from a short disable; the settling after enable stays within the start-up row.
+     - start-up row
+   * - C6
+     - The change's own figures missed the 50 mV excursion target at a 0.4 V input.
+     - minor
+     - Listed on the pending list with the figures and three recorded attempts.
+     - project row enable_excursion
+   * - C7
+     - At X = X_REF the sources and sinks cancel only on average; the copies' drain voltages differ, so DRIVE_N and DRIVE_P get unequal corrections (98 nA apart at slow).
+     - observation
+     - The class-AB loop absorbs a difference between the drive nodes, as it does for the input stage's.
+     - headroom deck (Iq at every corner)
+
+Mismatch runs
+-------------
+
+``make mismatch`` on commit 047f45c: schematic netlists, 400 samples at tt and 100 each at slow and fast, seed 1, input at 0.9 V, figures from the last 5 us of a 30 us transient. The range given is the least and the greatest sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 400 samples
+     - slow, 100 samples
+     - fast, 100 samples
+   * - offset sigma
+     - 1.71 mV
+     - 1.71 mV
+     - 1.61 mV
+   * - offset, least and greatest sample
+     - -4.75 to 5.47 mV
+     - -3.61 to 5.01 mV
+     - -3.43 to 4.71 mV
+   * - X, least and greatest sample
+     - 0.850 to 1.195 V
+     - 0.776 to 1.181 V
+     - 0.908 to 1.201 V
+   * - X sigma
+     - 61 mV
+     - 79 mV
+     - 56 mV
+   * - least distance of X to a rail
+     - 0.605 V below VDD
+     - 0.439 V below VDD
+     - 0.779 V below VDD
+   * - Iq sigma
+     - 16.4 uA
+     - 19.8 uA
+     - 15.5 uA
+   * - Iq, least and greatest sample
+     - 163 to 260 uA
+     - 140 to 230 uA
+     - 196 to 268 uA
+   * - power, greatest sample
+     - 0.72 mW
+     - 0.57 mW
+     - 0.82 mW
+
+Correction range
+----------------
+
+``signoff sim signoff/nelpad.toml correction_range --schematic`` at each corner on commit c6a2cbd forces a common current into both drive nodes and prints the offset and X. X moves 1.05 V per microampere at slow around zero, so the X sigma above is a drive-node imbalance of 75 nA sigma at slow and 62 nA at tt and fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - current out of the drive nodes at which the offset passes 1.3 mV
+     - about 550 nA (0.84 mV at 500 nA, 3.4 mV at 600 nA)
+     - 400 nA (1.29 mV; 10.3 mV at 500 nA)
+     - about 700 nA (0.43 mV at 600 nA, 4.0 mV at 800 nA)
+   * - current into the drive nodes at which the offset passes 1.3 mV
+     - above 1.2 uA
+     - 1.0 to 1.2 uA
+     - 1.0 to 1.2 uA
+   * - tighter side over the imbalance sigma
+     - 8.9
+     - 5.3
+     - 11
+
+Crossings
+---------
+
+``make crossings`` on commit 047f45c runs each block's shortest bench and the function bench on the schematics (the drawn cells without their wire loads) at the crossings of ``benches/crossings.toml``. The loop-gain and step benches were added at the passive crossings on commit c6a2cbd. Every block works at every crossing, and the function row holds everywhere. The output-stage block bench has no parallel path, so its overshoot is larger than the buffer's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - tracking error, worst
+     - input gm, least / spread
+     - fc
+     - follower gain, least
+     - output-stage bench Iq
+     - FB pole
+   * - sf, 1.62 V, -40 C
+     - 0.19 mV
+     - 5.30 uS / 4.4%
+     - 125 kHz
+     - 0.950
+     - 215 uA
+     - 0.87 GHz
+   * - sf, 1.62 V, 85 C
+     - 0.26 mV
+     - 4.20 uS / 9.0%
+     - 101 kHz
+     - 0.951
+     - 209 uA
+     - 0.70 GHz
+   * - sf, 1.98 V, -40 C
+     - 0.21 mV
+     - 5.70 uS / 7.5%
+     - 137 kHz
+     - 0.962
+     - 200 uA
+     - 0.78 GHz
+   * - sf, 1.98 V, 85 C
+     - 0.28 mV
+     - 4.39 uS / 8.2%
+     - 104 kHz
+     - 0.961
+     - 197 uA
+     - 0.66 GHz
+   * - fs, 1.62 V, -40 C
+     - 0.23 mV
+     - 5.32 uS / 10.0%
+     - 135 kHz
+     - 0.957
+     - 217 uA
+     - 0.81 GHz
+   * - fs, 1.62 V, 85 C
+     - 0.32 mV
+     - 4.26 uS / 10.4%
+     - 105 kHz
+     - 0.935
+     - 214 uA
+     - 0.68 GHz
+   * - fs, 1.98 V, -40 C
+     - 0.24 mV
+     - 5.72 uS / 7.7%
+     - 141 kHz
+     - 0.965
+     - 203 uA
+     - 0.73 GHz
+   * - fs, 1.98 V, 85 C
+     - 0.31 mV
+     - 4.45 uS / 9.4%
+     - 108 kHz
+     - 0.939
+     - 204 uA
+     - 0.64 GHz
+   * - ss, 1.98 V, -40 C
+     - 0.21 mV
+     - 5.68 uS / 6.6%
+     - 142 kHz
+     - 0.963
+     - 204 uA
+     - 0.75 GHz
+   * - ff, 1.62 V, 85 C
+     - 0.27 mV
+     - 4.30 uS / 5.2%
+     - 101 kHz
+     - 0.948
+     - 208 uA
+     - 0.69 GHz
+   * - tt, passives high
+     - 0.26 mV
+     - 4.90 uS / 4.1%
+     - 96 kHz
+     - 0.959
+     - 205 uA
+     - 0.62 GHz
+   * - tt, passives low
+     - 0.25 mV
+     - 4.90 uS / 4.1%
+     - 157 kHz
+     - 0.959
+     - 205 uA
+     - 0.82 GHz
+
+At the passive crossings the loop with 150 pF crosses at 2.18 MHz (low) and 1.73 MHz (high) with 60 and 66 degrees of margin, and the small-step overshoot is at most 10.6% and 5.6%.
 
 Headroom runs
 -------------
 
-``make headroom`` (``signoff sim signoff/nelpad.toml headroom`` at each corner) on commit c1eb5f3, unloaded at mid-supply, then with 5 kOhm at the THD swing extremes (VDD/2 - 0.5 V and VDD/2 + 0.5 V). Voltages in volts; the margin to VDD is VDD less the node voltage.
+``make headroom`` (``signoff sim signoff/nelpad.toml headroom --schematic`` at each corner) on commit c6a2cbd, unloaded at mid-supply, then with 5 kOhm at the THD swing extremes (VDD/2 - 0.5 V and VDD/2 + 0.5 V). Voltages in volts; the margin to VDD is VDD less the node voltage.
 
 .. list-table::
    :header-rows: 1
@@ -109,46 +395,48 @@ Headroom runs
      - slow (1.62 V)
      - fast (1.98 V)
    * - Iq, unloaded
-     - 205 uA
-     - 192 uA
-     - 219 uA
+     - 208 uA
+     - 184 uA
+     - 229 uA
    * - DRIVE_P
-     - 1.105
-     - 0.447
-     - 1.713 (0.267 below VDD)
+     - 1.104
+     - 0.450
+     - 1.709 (0.271 below VDD)
    * - DRIVE_N
-     - 1.019
-     - 1.155 (0.465 below VDD)
-     - 0.901
+     - 1.020
+     - 1.152 (0.468 below VDD)
+     - 0.904
    * - GATE_P
-     - 1.357
-     - 0.957
-     - 1.733 (0.247 below VDD)
+     - 1.356
+     - 0.960
+     - 1.730 (0.250 below VDD)
    * - GATE_N
-     - 0.558
-     - 0.618
-     - 0.508
-   * - input stage folding nodes, top and bottom
-     - 0.11 below VDD, 0.12
-     - 0.08 below VDD, 0.10
-     - 0.13 below VDD, 0.13
-   * - parallel path X
-     - 0.905
-     - 0.955
-     - 0.874
+     - 0.559
+     - 0.616
+     - 0.510
+   * - parallel path X and X_REF
+     - 1.025, 0.978
+     - 0.985, 0.974
+     - 1.057, 0.977
    * - PAD at VDD/2 + 0.5 V into 5 kOhm
-     - 1.400, PMOS 410 uA, NMOS 130 uA
-     - 1.310, PMOS 388 uA, NMOS 126 uA, DRIVE_P 0.376
-     - 1.490, PMOS 433 uA, NMOS 135 uA
+     - 1.400, PMOS 436 uA, NMOS 156 uA
+     - 1.310, PMOS 400 uA, NMOS 138 uA, DRIVE_P 0.374
+     - 1.490, PMOS 468 uA, NMOS 170 uA
    * - PAD at VDD/2 - 0.5 V into 5 kOhm
-     - 0.400, PMOS 262 uA, NMOS 182 uA
-     - 0.310, PMOS 238 uA, NMOS 176 uA
-     - 0.490, PMOS 286 uA, NMOS 189 uA
+     - 0.400, PMOS 265 uA, NMOS 185 uA
+     - 0.310, PMOS 231 uA, NMOS 169 uA, DRIVE_N 0.464 below VDD
+     - 0.490, PMOS 295 uA, NMOS 197 uA
 
-Disabled currents
------------------
+The deck also prints each conducting device's margin above its saturation voltage at all three operating points (``nelpad.margins``). Below 50 mV, at any corner, are only:
 
-``signoff sim signoff/nelpad.toml startup`` at each corner on commit c1eb5f3, EN low, PAD held at mid-supply. The supply current includes the 10 uA that IBIAS keeps in its diode.
+- the input stage's PMOS cascode bias stack M9 and M11 (in triode by design, as written beside them);
+- the parallel path's input tail source M2, 16 mV at slow above the switch point (reason beside the device);
+- the input stage's DRIVE_P cascode M37, 48 mV at fast (reason beside the device).
+
+Disabled currents and wells
+---------------------------
+
+``signoff sim signoff/nelpad.toml disabled`` and ``startup`` at each corner on commit c6a2cbd, EN low, drawn cells extracted. PAD is held at mid-supply, or forced through 100 Ohm to 0.5 V past either rail. The supply current includes the 10 uA that IBIAS keeps in its diode.
 
 .. list-table::
    :header-rows: 1
@@ -157,11 +445,29 @@ Disabled currents
      - tt
      - slow
      - fast
-   * - supply current
-     - 10.06 uA
-     - 10.00 uA
-     - 22.2 uA
-   * - PAD current
+   * - supply current, PAD at mid-supply
+     - 10.6 uA
+     - 10.3 uA
+     - 24.0 uA
+   * - PAD current, PAD at mid-supply
      - 13 nA
-     - 0.3 pA
+     - 0.03 nA
      - 5.4 uA
+   * - input stage pair wells, PAD 0.5 V below VSS (TAIL_P, TAIL_N)
+     - 0.046, 0.891 V
+     - 0.025, 0.643 V
+     - 0.024, 0.914 V
+   * - input stage pair wells, PAD 0.5 V above VDD (TAIL_P, TAIL_N)
+     - 0.144, 1.099 V
+     - 0.171, 0.897 V
+     - 0.019, 1.130 V
+   * - parallel path PMOS pair well
+     - at VSS in every case
+     - at VSS in every case
+     - at VSS in every case
+   * - follower wells (GATE_P, GATE_N)
+     - at their off rails in every case
+     - at their off rails in every case
+     - within 10 mV of VDD, at VSS
+
+No well goes past a rail. At fast, 7 uA of the disabled supply current is the PMOS follower's subthreshold leakage (see the note on the followers while disabled) and the PAD current is the output devices' leakage.

@@ -24,6 +24,9 @@ The start-up bench now starts the enable case from the disabled operating point 
 | attempt 3 with the input tail taken to VSS during the hold and X_REF at 0.98 V, tt | 198 / 196 mV | 24 / 24 mV | 24 / 23 mV |
 | the same, slow | 145 / 150 mV | 7 / 6 mV | 10 / 5 mV |
 | the same, fast | 315 / 298 mV | 41 / 41 mV | 38 / 38 mV |
+| commit c6a2cbd, drawn cells extracted, tt | 201 / 199 mV | 24 / 24 mV | 24 / 23 mV |
+| commit c6a2cbd, slow | 135 / 140 mV | 6 / 5 mV | 10 / 5 mV |
+| commit c6a2cbd, fast | 310 / 290 mV | 42 / 42 mV | 38 / 38 mV |
 
 What each attempt found:
 - The first cut sent PAD about 1.4 V past its final value on enable at 0.4 V (design review, "Review of the first build", R3). With X held that ramp was gone, but at enable the parallel path's fixed sinks came up with BIAS_N, faster than the X arm's diode, and pulled both drive nodes down for about 0.5 us. Driving the sinks from the X_REF arm through an equal mirror made both arms start together. Returning CX to X_REF made X start level with X_REF at power-up as well.
@@ -32,4 +35,4 @@ What each attempt found:
 
 The row is met at mid-supply and VDD - 0.4 V at every corner. With the input at 0.4 V it is missed. There the excursion comes within 0.1 us of the release, before the integrator runs: the drive nodes are released from the rails, DRIVE_P swings below its operating level while the input stage is still far from balance at that common mode, and the PMOS output overshoots. The row stays on the pending list with these figures.
 
-Settling within 5 mV is now 3.8 to 6.0 us after power-up and after enable at the three corners, against 10 us.
+Settling within 5 mV is now 3.7 to 6.0 us after power-up and after enable at the three corners on commit c6a2cbd, against 10 us.
