@@ -8,16 +8,32 @@ BEGIN = "<!-- results begin -->"
 END = "<!-- results end -->"
 
 
-def netlist_note(config):
+def netlists(config):
     # Which cells the run simulated from their extracted layouts, as the configuration lists them.
     settings = tomllib.loads(pathlib.Path(config).read_text())
     cells = settings["library"]["cells"]
     drawn = [cell["name"] for cell in settings.get("cell", []) if cell.get("layout")]
-    schematic = [cell for cell in cells if cell not in drawn]
+    return drawn, [cell for cell in cells if cell not in drawn]
+
+
+def netlist_note(drawn, schematic):
     if not drawn:
         return "schematic netlists with estimated wire loads."
-    return (f"{', '.join(drawn)} from their extracted layouts, "
+    note = (f"{', '.join(drawn)} from their extracted layouts, "
             f"{', '.join(schematic)} as schematics with estimated wire loads.")
+    if schematic:
+        note += " The Status column is sign-off's own wording; the Netlists column says what each row simulated."
+    return note
+
+
+def with_netlist_column(rows, drawn, schematic):
+    # Every row's benches simulate the same mix of netlists; the column says which.
+    label = f"{len(drawn)} extracted, {len(schematic)} schematic" if drawn and schematic else (
+        "extracted" if drawn else "schematic")
+    lines = rows.splitlines()
+    out = [lines[0] + " Netlists |", lines[1] + "---|"]
+    out += [line + f" {label} |" for line in lines[2:]]
+    return "\n".join(out)
 
 
 def main():
@@ -42,7 +58,9 @@ def main():
         sys.exit(f"{readme} has no result markers")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    note = f"From `{args.run}` on commit {commit}: {netlist_note(args.config)}"
+    drawn, schematic = netlists(args.config)
+    note = f"From `{args.run}` on commit {commit}: {netlist_note(drawn, schematic)}"
+    rows = with_netlist_column(rows, drawn, schematic)
     readme.write_text(f"{head}{BEGIN}\n{note}\n\n{rows}\n{END}{tail}")
 
 

@@ -19,26 +19,27 @@ The buffer is stabilised by output impedance shaping rather than by a large Mill
 ## Results
 
 <!-- results begin -->
-From `signoff run signoff/nelpad.toml` on commit 5978b88, schematic netlists with estimated wire loads.
+From `signoff run signoff/nelpad.toml` on commit 34e4fed: nelpad_input_stage, nelpad_followers, nelpad_output_stage from their extracted layouts, nelpad_bias, nelpad_parallel_path, nelpad_pad_network as schematics with estimated wire loads. The Status column is sign-off's own wording; the Netlists column says what each row simulated.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Peaking, 10 to 150 pF alone and with 5 kOhm, at 0.4 V, VDD/2 and VDD-0.4 V | at most 3 | 0.625 | dB | fast | 0.436 | 0.625 | met on the schematic |
-| -3 dB bandwidth into 50 pF at VDD/2 | at least 1 | 2.3416 | MHz | slow | 2.3416 | 3.0083 | met on the schematic |
-| Rejection of VDD at 10 kHz | at least 40 | 53.061 | dB | slow | 53.061 | 63.826 | met on the schematic |
-| Rejection of VSS at 10 kHz | at least 40 | 52.732 | dB | slow | 52.732 | 60.732 | met on the schematic |
-| THD, 10 kHz 1.0 Vpp at VDD/2 into 5 kOhm with 100 pF | at most -54 | -78.919 | dB | fast | -80.002 | -78.919 | met on the schematic |
-| Input offset standard deviation at 0.9 V, untrimmed | at most 2.5 | 2.0318 | mV | tt, sigma of 50 samples | 2.0318 | 2.0318 | met on the schematic |
-| Quiescent power, enabled and unloaded | at most 0.9 | 0.503 | mW | tt | 0.503 | 0.503 | met on the schematic |
-| Largest compensation capacitor over the Cgs of its output device | at most 1 | 0.77298 |  | tt | 0.33735 | 0.77298 | met on the schematic |
-| Settled tracking error, 0.4 V to VDD-0.4 V into 5 kOhm with 50 pF | at most 5 | 0.2076 | mV | tt | 0.065 | 0.2076 | met on the schematic |
-| Settled tracking error, 0.4 V to VDD-0.4 V into 5 kOhm with 50 pF | at most 5 | 0.2377 | mV | slow | 0.0172 | 0.2377 | met on the schematic |
-| Small-step overshoot, unloaded, 10 pF and 150 pF, each alone and with 5 kOhm | at most 25 | 9.9744 | % | fast | 4.422 | 9.9744 | met on the schematic |
-| Settling within 5 mV after power-up and after enable | at most 10 | 7.5618 | us | slow | 5.5909 | 7.5618 | met on the schematic |
-| Model against transistors, unloaded closed-loop Zout at 100 kHz | at most 20 |  | % |  |  |  | not measured |
-| Rejection of VDD at 1 MHz | at least 20 | 11.532 | dB | slow | 11.532 | 12.677 | missed on the schematic (stretch) |
-| Rejection of VSS at 1 MHz | at least 20 | 10.918 | dB | slow | 10.918 | 13.076 | missed on the schematic (stretch) |
-| Peaking up to 1 nF | at most 6 | 5.314 | dB | tt | 3.973 | 5.314 | met on the schematic (stretch) |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
+|---|---|---|---|---|---|---|---|---|
+| Peaking, 10 to 150 pF alone and with 5 kOhm, at 0.4 V, VDD/2 and VDD-0.4 V | at most 3 | 0.665 | dB | fast | 0.469 | 0.665 | met on the schematic | 3 extracted, 3 schematic |
+| -3 dB bandwidth into 50 pF at VDD/2 | at least 1 | 2.4327 | MHz | slow | 2.4327 | 3.0587 | met on the schematic | 3 extracted, 3 schematic |
+| Rejection of VDD at 10 kHz | at least 40 | 49.618 | dB | slow | 49.618 | 54.349 | met on the schematic | 3 extracted, 3 schematic |
+| Rejection of VSS at 10 kHz | at least 40 | 49.318 | dB | slow | 49.318 | 55.903 | met on the schematic | 3 extracted, 3 schematic |
+| THD, 10 kHz 1.0 Vpp at VDD/2 into 5 kOhm with 100 pF | at most -54 | -75.416 | dB | fast | -77.236 | -75.416 | met on the schematic | 3 extracted, 3 schematic |
+| Input offset standard deviation at 0.9 V, untrimmed | at most 2.5 | 1.601 | mV | tt, sigma of 200 samples | 1.601 | 1.601 | met on the schematic | 3 extracted, 3 schematic |
+| Quiescent power, enabled and unloaded | at most 0.9 | 0.60108 | mW | tt | 0.60108 | 0.60108 | met on the schematic | 3 extracted, 3 schematic |
+| Largest compensation capacitor over the Cgs of its output device | at most 1 | 0.77219 |  | tt | 0.33488 | 0.77219 | met on the schematic | 3 extracted, 3 schematic |
+| Settled tracking error, 0.4 V to VDD-0.4 V into 5 kOhm with 50 pF | at most 5 | 0.2565 | mV | tt | 0.087 | 0.2565 | met on the schematic | 3 extracted, 3 schematic |
+| Settled tracking error, 0.4 V to VDD-0.4 V into 5 kOhm with 50 pF | at most 5 | 0.2565 | mV | tt | 0.0543 | 0.2565 | met on the schematic | 3 extracted, 3 schematic |
+| Small-step overshoot, unloaded, 10 pF and 150 pF, each alone and with 5 kOhm | at most 25 | 11.219 | % | fast | 4.8269 | 11.219 | met on the schematic | 3 extracted, 3 schematic |
+| Settling within 5 mV after power-up and after enable | at most 10 | 5.9651 | us | tt | 3.7142 | 5.9651 | met on the schematic | 3 extracted, 3 schematic |
+| Model against transistors, unloaded closed-loop Zout at 100 kHz | at most 20 |  | % |  |  |  | not measured | 3 extracted, 3 schematic |
+| Rejection of VDD at 1 MHz | at least 20 | 8.941 | dB | slow | 8.941 | 10.51 | missed on the schematic (stretch) | 3 extracted, 3 schematic |
+| Rejection of VSS at 1 MHz | at least 20 | 12.869 | dB | slow | 12.869 | 13.726 | missed on the schematic (stretch) | 3 extracted, 3 schematic |
+| Peaking up to 1 nF | at most 6 | 6.345 | dB | tt | 5.167 | 6.345 | missed on the schematic (stretch) | 3 extracted, 3 schematic |
+| PAD past its final value after power-up and after enable, at 0.4 V, VDD/2 and VDD-0.4 V | at most 50 | 309.71 | mV | fast | 4.973 | 309.71 | missed on the schematic | 3 extracted, 3 schematic |
 <!-- results end -->
 
 The input stage, the followers and the output stage are drawn in Magic, and every whole-buffer bench simulates their extracted netlists. The bias cell, the parallel path and the pad network are still schematics with estimated wire loads. Each drawn cell also signs off alone in its own configuration (`signoff/nelpad_input_stage.toml`, `signoff/nelpad_followers.toml`, `signoff/nelpad_output_stage.toml`), with both DRC decks, LVS and one row of its own on the extracted netlist. Rows that miss are listed with their measured figures in `signoff/pending`, which CI prints.
