@@ -104,7 +104,7 @@ T {regular threshold, sets X_REF near 1 V, the middle of the range of X at slow}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2800 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2770 0 1 {name=l57 sig_type=std_logic lab=X_REF}
 C {lab_pin.sym} 0 2830 0 1 {name=l58 sig_type=std_logic lab=VSS}
-T {2 pF, with the 1 uA diode holds X_REF still above fc, so that the pair sees X against a quiet reference} 60 2790 0 0 0.2 0.2 {}
+T {2 pF, with the 2.5 uA diode holds X_REF still above fc, so that the pair sees X against a quiet reference} 60 2790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=M15 W=150 L=0.2 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 30 0 1 {name=l59 sig_type=std_logic lab=BOTTOM_R}
 C {lab_pin.sym} 680 0 0 0 {name=l60 sig_type=std_logic lab=IN}
@@ -198,7 +198,7 @@ T {mirror, wide for a low saturation voltage, saturated at fast and at the lowes
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1600 0 0 {name=C2 model=cap_mim_m3_1 W=68 L=68 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1570 0 1 {name=l119 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1400 1630 0 1 {name=l120 sig_type=std_logic lab=X_REF}
-T {CX, 9.2 pF, holds fc at 0.64 MOhm of degeneration. Returned to X_REF, so that X starts level with X_REF at power-up and the correction starts at zero} 1460 1590 0 0 0.2 0.2 {}
+T {CX, 9.2 pF, holds fc with both output arms on the drive nodes. Returned to X_REF, so that X starts level with X_REF at power-up and the correction starts at zero} 1460 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=M30 W=10 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l121 sig_type=std_logic lab=OUT_GATE}
 C {lab_pin.sym} 2080 0 0 0 {name=l122 sig_type=std_logic lab=X}
@@ -319,7 +319,7 @@ C {lab_pin.sym} 2820 -30 0 1 {name=l39d sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2780 0 0 0 {name=l39g sig_type=std_logic lab=CASC_N}
 C {lab_pin.sym} 2820 30 0 1 {name=l39s sig_type=std_logic lab=X}
 C {lab_pin.sym} 2820 0 0 1 {name=l39b sig_type=std_logic lab=VSS}
-T {Holds X no lower than a threshold below CASC_N. X starts at VSS after enable, and without the clamp the integrator winds up and drives PAD to a rail for several microseconds. Off in normal operation, where X stays near 0.9 V.} 2860 -10 0 0 0.2 0.2 {}
+T {Holds X no lower than a threshold below CASC_N, should X be pulled down in a large transient. Off in normal operation, where X stays near 1 V.} 2860 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=M40 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 30 0 1 {name=l_m40_0 sig_type=std_logic lab=ENL}
 C {lab_pin.sym} 3480 0 0 0 {name=l_m40_1 sig_type=std_logic lab=ENB}
