@@ -166,11 +166,21 @@ proc upper_y {w} {
     return [expr {$upper_diff + $w / 2.0 + 0.18}]
 }
 
+# devices side by side from x with 1 um between them, aligned by row_y; returns the row's right edge
+proc place_row {row_y x devices} {
+    foreach {inst type w l nf} $devices {
+        set half [half_width $l $nf]
+        set x [expr {$x + $half}]
+        device $inst $type $w $l $nf $x [$row_y $w]
+        set x [expr {$x + $half + 1.0}]
+    }
+    return [expr {$x - 0.4}]
+}
+
 # The VDD well starts 1.32 um from the follower's n-well (nwell.2a asks 1.27).
 device M1 pfet_01v8_lvt 10 0.35 4 0 [upper_y 10] 1
 set well_left 3.7
-set x [expr {$well_left + 0.6}]
-foreach {inst type w l nf} {
+set well_right [place_row upper_y [expr {$well_left + 0.6}] {
     M11 pfet_01v8 1 0.5 1
     M12 pfet_01v8 2 0.15 1
     M9 pfet_01v8 1 0.15 1
@@ -178,13 +188,7 @@ foreach {inst type w l nf} {
     M2 pfet_01v8 4 1 5
     M8 pfet_01v8 4 1 1
     M7 pfet_01v8 4 1 1
-} {
-    set half [half_width $l $nf]
-    set x [expr {$x + $half}]
-    device $inst $type $w $l $nf $x [upper_y $w]
-    set x [expr {$x + $half + 1.0}]
-}
-set well_right [expr {$x - 0.4}]
+}]
 set well_bottom [expr {$upper_diff - 0.6}]
 ring nwell $well_left $well_bottom $well_right [expr {$upper_diff + 5.2}]
 
@@ -202,20 +206,13 @@ device M4 nfet_01v8_lvt 10 0.5 4 0 $follower_n_y 1
 ring dnwell -4.6 [expr {$follower_n_y - 8.05}] 4.6 [expr {$follower_n_y + 8.05}]
 
 set tap_left 6.7
-set x [expr {$tap_left + 0.6}]
-foreach {inst type w l nf} {
+set tap_right [place_row lower_y [expr {$tap_left + 0.6}] {
     M14 nfet_01v8 1 0.15 1
     M13 nfet_01v8 1 0.5 1
     M10 nfet_01v8 0.5 0.15 1
     M6 nfet_01v8 2 2 1
     M5 nfet_01v8 2 2 5
-} {
-    set half [half_width $l $nf]
-    set x [expr {$x + $half}]
-    device $inst $type $w $l $nf $x [lower_y $w]
-    set x [expr {$x + $half + 1.0}]
-}
-set tap_right [expr {$x - 0.4}]
+}]
 set tap_top [expr {$lower_diff + 0.6}]
 ring ptap $tap_left -9.6 $tap_right $tap_top
 

@@ -53,6 +53,7 @@ C {lab_pin.sym} 440 770 0 1 {name=lm9t sig_type=std_logic lab=CASC_P_STACK2}
 C {lab_pin.sym} 400 800 0 0 {name=lm9g sig_type=std_logic lab=CASC_P}
 C {lab_pin.sym} 440 830 0 1 {name=lm9b2 sig_type=std_logic lab=CASC_P_STACK1}
 C {lab_pin.sym} 440 800 0 1 {name=lm9k sig_type=std_logic lab=VDD}
+T {middle of the PMOS cascode bias stack, 0.35 long, in triode by design} 480 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 640 0 0 {name=M11 W=0.42 L=0.37 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 610 0 1 {name=lm11t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 640 0 0 {name=lm11g sig_type=std_logic lab=CASC_P}
@@ -126,107 +127,128 @@ C {lab_pin.sym} 1160 2690 0 1 {name=lm50d sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 1120 2720 0 0 {name=lm50g sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 1160 2750 0 1 {name=lm50s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 2720 0 1 {name=lm50b sig_type=std_logic lab=VSS}
+T {unit of the switch diode, 1/4} 1200 2760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 2720 0 0 {name=M51 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 2690 0 1 {name=lm51d sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 1280 2720 0 0 {name=lm51g sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 1320 2750 0 1 {name=lm51s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 2720 0 1 {name=lm51b sig_type=std_logic lab=VSS}
+T {unit of the switch diode, 1/4} 1360 2760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 2720 0 0 {name=M52 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 2690 0 1 {name=lm52d sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 1440 2720 0 0 {name=lm52g sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 1480 2750 0 1 {name=lm52s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 2720 0 1 {name=lm52b sig_type=std_logic lab=VSS}
+T {unit of the switch diode, 1/4} 1520 2760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1620 2720 0 0 {name=M53 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1640 2690 0 1 {name=lm53d sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 1600 2720 0 0 {name=lm53g sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 1640 2750 0 1 {name=lm53s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1640 2720 0 1 {name=lm53b sig_type=std_logic lab=VSS}
+T {unit of the switch diode, 1/4} 1680 2760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 2720 0 0 {name=M54 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1800 2690 0 1 {name=lm54d sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 1760 2720 0 0 {name=lm54g sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 1800 2750 0 1 {name=lm54s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1800 2720 0 1 {name=lm54b sig_type=std_logic lab=VSS}
+T {unit of the switch diode, 1/4} 1840 2760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1940 2720 0 0 {name=M55 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1960 2690 0 1 {name=lm55d sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 1920 2720 0 0 {name=lm55g sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 1960 2750 0 1 {name=lm55s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1960 2720 0 1 {name=lm55b sig_type=std_logic lab=VSS}
+T {unit of the switch diode, 1/4} 2000 2760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 2720 0 0 {name=M56 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 2690 0 1 {name=lm56d sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 2080 2720 0 0 {name=lm56g sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 2120 2750 0 1 {name=lm56s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 2720 0 1 {name=lm56b sig_type=std_logic lab=VSS}
+T {unit of the switch diode, 1/4} 2160 2760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2260 2720 0 0 {name=M57 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2280 2690 0 1 {name=lm57d sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 2240 2720 0 0 {name=lm57g sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 2280 2750 0 1 {name=lm57s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2280 2720 0 1 {name=lm57b sig_type=std_logic lab=VSS}
+T {unit of the switch diode, 1/4} 2320 2760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2420 2720 0 0 {name=M58 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2440 2690 0 1 {name=lm58d sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 2400 2720 0 0 {name=lm58g sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 2440 2750 0 1 {name=lm58s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2440 2720 0 1 {name=lm58b sig_type=std_logic lab=VSS}
+T {unit of the switch diode, 1/4} 2480 2760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2580 2720 0 0 {name=M59 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2600 2690 0 1 {name=lm59d sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 2560 2720 0 0 {name=lm59g sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 2600 2750 0 1 {name=lm59s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2600 2720 0 1 {name=lm59b sig_type=std_logic lab=VSS}
+T {unit of the switch diode, 1/4} 2640 2760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2740 2720 0 0 {name=M60 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2760 2690 0 1 {name=lm60d sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 2720 2720 0 0 {name=lm60g sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 2760 2750 0 1 {name=lm60s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2760 2720 0 1 {name=lm60b sig_type=std_logic lab=VSS}
+T {unit of the switch diode, 1/4} 2800 2760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 2720 0 0 {name=M61 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2920 2690 0 1 {name=lm61d sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 2880 2720 0 0 {name=lm61g sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 2920 2750 0 1 {name=lm61s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2920 2720 0 1 {name=lm61b sig_type=std_logic lab=VSS}
+T {unit of the switch diode, 1/4} 2960 2760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3060 2720 0 0 {name=M62 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3080 2690 0 1 {name=lm62d sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 3040 2720 0 0 {name=lm62g sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 3080 2750 0 1 {name=lm62s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3080 2720 0 1 {name=lm62b sig_type=std_logic lab=VSS}
+T {unit of the switch diode, 1/4} 3120 2760 0 0 0.2 0.2 {}
 T {NMOS tail, 8 units against 13, the gm/Id ratio of the PMOS and NMOS pairs} 1100 2820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 2920 0 0 {name=M70 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 2890 0 1 {name=lm70d sig_type=std_logic lab=TAIL_N}
 C {lab_pin.sym} 1120 2920 0 0 {name=lm70g sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 1160 2950 0 1 {name=lm70s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 2920 0 1 {name=lm70b sig_type=std_logic lab=VSS}
+T {unit of the NMOS tail, 1/4} 1200 2960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 2920 0 0 {name=M71 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 2890 0 1 {name=lm71d sig_type=std_logic lab=TAIL_N}
 C {lab_pin.sym} 1280 2920 0 0 {name=lm71g sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 1320 2950 0 1 {name=lm71s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 2920 0 1 {name=lm71b sig_type=std_logic lab=VSS}
+T {unit of the NMOS tail, 1/4} 1360 2960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 2920 0 0 {name=M72 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 2890 0 1 {name=lm72d sig_type=std_logic lab=TAIL_N}
 C {lab_pin.sym} 1440 2920 0 0 {name=lm72g sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 1480 2950 0 1 {name=lm72s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 2920 0 1 {name=lm72b sig_type=std_logic lab=VSS}
+T {unit of the NMOS tail, 1/4} 1520 2960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1620 2920 0 0 {name=M73 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1640 2890 0 1 {name=lm73d sig_type=std_logic lab=TAIL_N}
 C {lab_pin.sym} 1600 2920 0 0 {name=lm73g sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 1640 2950 0 1 {name=lm73s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1640 2920 0 1 {name=lm73b sig_type=std_logic lab=VSS}
+T {unit of the NMOS tail, 1/4} 1680 2960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 2920 0 0 {name=M74 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1800 2890 0 1 {name=lm74d sig_type=std_logic lab=TAIL_N}
 C {lab_pin.sym} 1760 2920 0 0 {name=lm74g sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 1800 2950 0 1 {name=lm74s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1800 2920 0 1 {name=lm74b sig_type=std_logic lab=VSS}
+T {unit of the NMOS tail, 1/4} 1840 2960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1940 2920 0 0 {name=M75 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1960 2890 0 1 {name=lm75d sig_type=std_logic lab=TAIL_N}
 C {lab_pin.sym} 1920 2920 0 0 {name=lm75g sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 1960 2950 0 1 {name=lm75s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1960 2920 0 1 {name=lm75b sig_type=std_logic lab=VSS}
+T {unit of the NMOS tail, 1/4} 2000 2960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 2920 0 0 {name=M76 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 2890 0 1 {name=lm76d sig_type=std_logic lab=TAIL_N}
 C {lab_pin.sym} 2080 2920 0 0 {name=lm76g sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 2120 2950 0 1 {name=lm76s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 2920 0 1 {name=lm76b sig_type=std_logic lab=VSS}
+T {unit of the NMOS tail, 1/4} 2160 2960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2260 2920 0 0 {name=M77 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2280 2890 0 1 {name=lm77d sig_type=std_logic lab=TAIL_N}
 C {lab_pin.sym} 2240 2920 0 0 {name=lm77g sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 2280 2950 0 1 {name=lm77s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2280 2920 0 1 {name=lm77b sig_type=std_logic lab=VSS}
+T {unit of the NMOS tail, 1/4} 2320 2960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 1440 0 0 {name=M19 W=2.5 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1160 1410 0 1 {name=lm19t sig_type=std_logic lab=FOLD_TOP_FB}
 C {lab_pin.sym} 1120 1440 0 0 {name=lm19g sig_type=std_logic lab=FB}

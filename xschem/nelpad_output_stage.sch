@@ -18,13 +18,13 @@ C {lab_pin.sym} 20 -30 0 1 {name=l_M1_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l_M1_G sig_type=std_logic lab=GATE_P}
 C {lab_pin.sym} 20 30 0 1 {name=l_M1_D sig_type=std_logic lab=PAD}
 C {lab_pin.sym} 20 0 0 1 {name=l_M1_B sig_type=std_logic lab=VDD}
-T {L of 0.5 for a Cgs above Cm1p at typical, 190 uA} 90 -10 0 0 0.18 0.18 {}
+T {L of 0.5 for a Cgs above Cm1p at typical, about 200 uA} 90 -10 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 0 0 0 {name=M2 W=120 L=0.5 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l_M2_D sig_type=std_logic lab=PAD}
 C {lab_pin.sym} 500 0 0 0 {name=l_M2_G sig_type=std_logic lab=GATE_N}
 C {lab_pin.sym} 540 30 0 1 {name=l_M2_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 0 0 1 {name=l_M2_B sig_type=std_logic lab=VSS}
-T {Cgs above Cm1n at typical, 190 uA} 610 -10 0 0 0.18 0.18 {}
+T {Cgs above Cm1n at typical, about 200 uA} 610 -10 0 0 0.18 0.18 {}
 T {COMPENSATION} 0 300 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 360 0 0 {name=C1 model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 330 0 0 {name=l_C1_P sig_type=std_logic lab=DRIVE_P}

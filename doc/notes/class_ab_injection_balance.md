@@ -33,3 +33,5 @@ The lossy copies of the first cut also damped the drive nodes. With the high out
 ## Supply rejection
 
 The rejection at 10 kHz fell with the new injection. At typical it is 54.0 dB from VDD and 54.3 dB from VSS against 66.2 and 64.3 dB with the first cut, and 49.7 and 49.3 dB at slow, 54.4 and 55.9 dB at fast (psrr bench on schematics, the other blocks as they stand). The specification's 40 dB still holds at every corner. Swapping the two halves of the cell shows that the injection alone causes it: the new sense and selector with the first injection give 65.3 dB, and the first sense with the new injection 54.0 dB. The cause is not found yet. It is not the lost damping of the drive nodes (10 MOhm from each to mid-supply changed nothing), and the new injection moves less net current with VDD than the first (-3 nA/V against 71 nA/V in the cell alone). Iq moves more with VDD in the cell alone (-17 uA/V against -3 uA/V). The PMOS source on DRIVE_N sees the whole supply step while DRIVE_P follows VDD, and the class-AB loop, with less gain than before, absorbs that difference with a shift of Iq. Whether this is what reaches PAD at 10 kHz was not checked.
+
+The cell-alone figures are from its configuration on the output stage of commit eaf9efc, which has not changed since; `signoff run signoff/nelpad_output_stage.toml` on commit f9fb008 gives the same Iq (196 to 219 uA). The supply-rejection figures were taken while the other blocks were still changing; the sign-off run on commit 28f7aed, with the drawn cells extracted, gives 49.3 to 55.9 dB over the corners.

@@ -25,3 +25,5 @@ Over the same 100 samples the cell alone gives 205 uA with a sigma of 11.5 uA (5
 ## Corners
 
 The reference sets Iq near 205 uA in the cell alone at every corner (205, 219 and 196 uA at tt, slow and fast on the extracted layout, `signoff run signoff/nelpad_output_stage.toml`). In the whole buffer the same cell sits at 184, 208 and 229 uA (the transient Iq deck, schematics), because the input stage and the parallel path put a differential current into the drive nodes that changes sign between slow and fast. The selector answers it with MORE 100 nA above LESS at slow and 118 nA below it at fast. A faster class-AB loop would shrink that shift, but the loop already crosses at 4.1 MHz with 67 degrees of margin, and the phase lag of the followers and of the selector's output nodes limits it (see the note on the class-AB injection balance).
+
+Run again with `make mismatch` on commit 047f45c (400 samples at tt, transient, schematics): Iq sigma 16.4 uA, 163 to 260 uA, worst power 0.72 mW. The figures above it come from runs made while the other blocks were still changing, as stated with each.

@@ -66,3 +66,5 @@ The block bench prints vds - vdsat of every device with `--at margins=1` and the
 | mirror sinks M42 to M45 | 112 | 100 | 116 |
 
 M9 and M11, the upper devices of the PMOS cascode bias stack, run in triode by design and are left out of the least margin.
+
+The block-bench figures are from the input stage of commit 01876df, still with its estimated wire loads; the circuit drawn in commit c86f7d4 is the same less those loads.

@@ -61,3 +61,5 @@ Block bench on the extracted netlist (`signoff run signoff/nelpad_input_stage.to
 DRC is clean in Magic's and KLayout's decks, and LVS matches 59 devices and 7 ports (the dummies are dropped as shorted devices). A whole sign-off run of the cell takes about 6 s, and the Magic script about 1.3 s.
 
 In the whole buffer (`signoff sim CONFIG step loopgain --corner tt,slow,fast` on a copy of the whole-buffer configuration, followers extracted in both runs), the extracted input stage lowers the least phase margin from 61.0 to 58.4 degrees (fast) and raises the worst small-step overshoot from 9.6 to 11.6% (fast, limit 25%).
+
+`signoff run signoff/nelpad_input_stage.toml` on commit f9fb008 (the cell as drawn in commit c86f7d4) gives the same gm spread, 4.1 to 8.1%.
