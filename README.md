@@ -19,7 +19,7 @@ The buffer is stabilised by output impedance shaping rather than by a large Mill
 ## Results
 
 <!-- results begin -->
-From `signoff run signoff/nelpad.toml` on commit 28f7aed: nelpad_input_stage, nelpad_followers, nelpad_output_stage from their extracted layouts, nelpad_bias, nelpad_parallel_path, nelpad_pad_network as schematics with estimated wire loads. The Status column is sign-off's own wording; the Netlists column says what each row simulated.
+From `signoff run signoff/nelpad.toml` on commit 8ae820c: nelpad_input_stage, nelpad_followers, nelpad_output_stage from their extracted layouts, nelpad_bias, nelpad_parallel_path, nelpad_pad_network as schematics with estimated wire loads. The Status column is sign-off's own wording; the Netlists column says what each row simulated.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
