@@ -26,6 +26,10 @@ def summary(p):
     for frequency in (10e3, 1e6):
         for supply in ("vdd", "vss"):
             lines.append(f"model rejection of {supply.upper()} at {frequency:g} Hz: {model.rejection_db(p, [frequency], supply)[0]:.1f} dB")
+    for supply in ("vdd", "vss"):
+        paths = model.supply_paths(p, [1e6], supply)
+        shares = ", ".join(f"{block} {20 * np.log10(abs(value[0])):.1f} dB" for block, value in paths.items())
+        lines.append(f"model {supply.upper()} to PAD at 1 MHz by path: {shares}")
     lines.append(f"model offset sigma: {model.offset_sigma(p) * 1e3:.2f} mV from {len(p['offset_terms'])} devices")
     lines.append(f"model input noise at 1 kHz: {model.input_noise_density(p, [1e3])[0] * 1e9:.0f} nV/rtHz")
     lines.append(f"model input noise, 10 Hz to 1 MHz: {model.integrated_noise(p) * 1e6:.0f} uV rms")

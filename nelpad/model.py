@@ -115,9 +115,10 @@ def parallel_transconductance(p, s):
     return p["gmy_n"] * x, p["gmy_p"] * x
 
 
-def supply_feed(p, s, supply):
+def supply_feed(p, s, supply, blocks=SUPPLY_NODES):
     feed = dict.fromkeys(NODES, 0j)
-    for block, nodes in SUPPLY_NODES.items():
+    for block in blocks:
+        nodes = SUPPLY_NODES[block]
         for node in nodes:
             feed[node] += p[f"{block}.{node}.{supply}.g"] + s * p[f"{block}.{node}.{supply}.c"]
     return feed
@@ -234,6 +235,20 @@ def peaking_db(p, load, start=1e3, stop=300e6, points_per_decade=40):
     frequency = np.geomspace(start, stop, int(points_per_decade * np.log10(stop / start)) + 1)
     magnitude = np.abs(closed_loop_gain(p, frequency, load))
     return max(0.0, 20 * np.log10(magnitude.max() / magnitude[0]))
+
+
+def supply_paths(p, frequency, supply, load=None):
+    """PAD per volt on a supply through each block's own supply feed alone; the paths add to the whole."""
+    paths = {}
+    for block in SUPPLY_NODES:
+        response = np.zeros(len(np.atleast_1d(frequency)), complex)
+        for k, f in enumerate(np.atleast_1d(frequency)):
+            s = 2j * np.pi * f
+            a, _ = equations(p, s, 0.0 if load is None else load(s))
+            current = np.array([-y for y in supply_feed(p, s, supply, [block]).values()])
+            response[k] = np.linalg.solve(a, current)[node("pad")]
+        paths[block] = response
+    return paths
 
 
 def offset_sigma(p):

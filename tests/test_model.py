@@ -132,3 +132,15 @@ def test_garbled_offset_term_fails(tmp_path):
     p["offset_terms"][1] = {"device": "b", "gain": "high"}
     with pytest.raises(MeasurementError, match="garbled"):
         model.load_parameters(write(tmp_path, p))
+
+
+def test_supply_paths_add_to_the_whole():
+    p = two_pole()
+    p["output_stage.pad.vdd.g"] = 1e-6
+    p["followers.gate_p.vdd.c"] = 50e-15
+    p["input_stage.drive_n.vdd.g"] = -2e-9
+    paths = model.supply_paths(p, [1e5, 1e6], "vdd")
+    whole = model._solve(p, [1e5, 1e6], np.array([0, 1, 0]))[:, model.node("pad")]
+    assert np.allclose(sum(paths.values()), whole, rtol=1e-9, atol=0)
+    assert np.all(paths["pad_network"] == 0)
+    assert abs(paths["followers"][1]) > abs(paths["followers"][0])
