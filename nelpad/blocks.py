@@ -4,6 +4,7 @@ import subprocess
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from nelpad import MeasurementError
 from nelpad.compensation import instances, subcircuit
@@ -28,7 +29,7 @@ INNER_NODES = ("FB", "DRIVE_N", "DRIVE_P", "GATE_N", "GATE_P", "ENB",
 FREQUENCIES = (1e3, 1e4, 1e5, 1e6, 1e7)
 LOW, SPLIT, ZOUT, HIGH = 0, 1, 2, 3  # conductance, X split, the row's 100 kHz, capacitance
 VTH_STEP = 1e-3
-NOISE_LOW, NOISE_HIGH = 100.0, 1e6
+NOISE_LOW, NOISE_HIGH = 10.0, 1e6
 
 FIXTURE = """\
 vdd vdd 0 {vdd}
@@ -268,26 +269,44 @@ def noise_deck(header, netlist, cell, ports, levels, output):
     return "\n".join(lines)
 
 
-def flicker_fit(frequency, density, low, high):
-    """White floor and flicker corner of S(f) = W^2 (1 + fc / f), through the points nearest low and high."""
-    first, second = (int(np.argmin(np.abs(np.log(frequency / f)))) for f in (low, high))
-    f1, f2 = frequency[first], frequency[second]
-    if f2 <= f1:
-        raise MeasurementError(f"the noise sweep does not reach from {low:g} to {high:g} Hz")
-    s1, s2 = density[first] ** 2, density[second] ** 2
-    if s2 > s1:
-        raise MeasurementError("the noise density rises with frequency, so no white floor is found")
-    white = (f2 * s2 - f1 * s1) / (f2 - f1)
-    return math.sqrt(white), max(0.0, (s1 / white - 1) * f1)
+def noise_fit(frequency, density, gain=None, tolerance=0.1):
+    """Fit S(f) = W^2 (1 + (fc / f)^a), plus I^2 (1 + (fci / f)^a) / |gain|^2 where a stage after a gain adds current noise.
+
+    Returns (W, fc, a) or (W, fc, a, I, fci); a spectrum that this shape misses by more than the tolerance fails."""
+    frequency = np.asarray(frequency, float)
+    power = np.asarray(density, float) ** 2
+    behind = None if gain is None else 1 / np.abs(np.asarray(gain)) ** 2
+
+    def shape(x):
+        white, corner, exponent = np.exp(x[0]), np.exp(x[1]), x[2]
+        value = white * (1 + (corner / frequency) ** exponent)
+        if behind is not None:
+            value = value + np.exp(x[3]) * (1 + (np.exp(x[4]) / frequency) ** exponent) * behind
+        return value
+
+    floor = power.min()
+    start = [np.log(floor), np.log(np.sqrt(frequency[0] * frequency[-1])), 1.0]
+    if behind is not None:
+        start += [np.log(floor / behind.max()), np.log(frequency[0])]
+    fit = least_squares(lambda x: np.log(shape(x) / power), start, bounds=(
+        [-np.inf, -np.inf, 0.3] + [-np.inf] * (len(start) - 3), [np.inf, np.inf, 2.0] + [np.inf] * (len(start) - 3)))
+    worst = np.max(np.abs(np.sqrt(shape(fit.x) / power) - 1))
+    if not fit.success or worst > tolerance:
+        raise MeasurementError(f"the noise density is not white plus flicker (worst fit {100 * worst:.0f}% off)")
+    result = [math.sqrt(np.exp(fit.x[0])), float(np.exp(fit.x[1])), float(fit.x[2])]
+    if behind is not None:
+        result += [math.sqrt(np.exp(fit.x[3])), float(np.exp(fit.x[4]))]
+    return tuple(result)
 
 
-def block_noise(directory, cell, high):
+def block_noise(directory, cell):
+    """Input-referred noise density of a block, the mean power of its two drive nodes."""
     powers = []
     for output in ("DRIVE_N", "DRIVE_P"):
         vectors = read_vectors(Path(directory) / f"{cell}_noise_{output.lower()}.raw", ["frequency", "inoise_spectrum"])
         powers.append(vectors["inoise_spectrum"].real ** 2)
         frequency = vectors["frequency"].real
-    return flicker_fit(frequency, np.sqrt(np.mean(powers, axis=0)), NOISE_LOW, high)
+    return frequency, np.sqrt(np.mean(powers, axis=0))
 
 
 def fet_devices(netlist_text):
@@ -364,10 +383,15 @@ def extract(directory, header, netlist):
         cell, _, ports = BLOCKS[block]
         for output in ("DRIVE_N", "DRIVE_P"):
             run_ngspice(directory, f"model_{block}_noise_{output.lower()}", noise_deck(header, netlist, cell, ports.split(), levels, output))
-        # The parallel path's own gain falls above its pole at X, so its floor is read below it.
-        white, corner = block_noise(directory, cell, NOISE_HIGH if block == "input_stage" else 1e4)
-        name = "input" if block == "input_stage" else "parallel"
-        parameters[f"noise_{name}_white"], parameters[f"noise_{name}_corner"] = white, corner
+    frequency, density = block_noise(directory, "nelpad_input_stage")
+    parameters["noise_input_white"], parameters["noise_input_corner"], parameters["noise_input_exponent"] = noise_fit(frequency, density)
+
+    # Above its pole at X the parallel path's own gain falls, and the current noise of its output
+    # transconductor, referred through that gain, rises; the fit carries both.
+    frequency, density = block_noise(directory, "nelpad_parallel_path")
+    gain = parameters["gmy_n"] * parameters["gmx"] / (parameters["gx"] + 2j * np.pi * frequency * parameters["cx"])
+    (parameters["noise_parallel_white"], parameters["noise_parallel_corner"], parameters["noise_parallel_exponent"],
+     parameters["noise_parallel_out_white"], parameters["noise_parallel_out_corner"]) = noise_fit(frequency, density, gain)
 
     devices = fet_devices(netlist_text)
     output = run_ngspice(directory, "model_mismatch", mismatch_deck(header, netlist, devices))

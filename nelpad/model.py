@@ -65,9 +65,11 @@ SUPPLY_NODES = {
 SUPPLY_PARAMETERS = [f"{block}.{node}.{supply}.{part}" for block, nodes in SUPPLY_NODES.items()
                      for node in nodes for supply in ("vdd", "vss") for part in ("g", "c")]
 
-# Offset and noise parameters: each listed device's gm over the gm of its side's input device,
-# its threshold sigma, and each transconductor's input-referred noise as a white floor with a flicker corner.
-NOISE_PARAMETERS = ("noise_input_white", "noise_input_corner", "noise_parallel_white", "noise_parallel_corner")
+# Noise: each transconductor's input-referred noise as a white floor with a flicker corner and exponent,
+# and the current noise of the parallel path's output transconductor at a drive node.
+NOISE_PARAMETERS = ("noise_input_white", "noise_input_corner", "noise_input_exponent",
+                    "noise_parallel_white", "noise_parallel_corner", "noise_parallel_exponent",
+                    "noise_parallel_out_white", "noise_parallel_out_corner")
 
 
 def load_parameters(path):
@@ -257,17 +259,19 @@ def offset_sigma(p):
 
 
 def input_noise_density(p, frequency):
-    """Input-referred noise in V/rtHz: each transconductor's own noise, weighted by its share of the total."""
+    """Input-referred noise in V/rtHz, from the noise each transconductor puts into a drive node.
+
+    The followers and the output pair are left out, since the loop divides their noise by its gain."""
     frequency = np.asarray(frequency, float)
     s = 2j * np.pi * frequency
-    par_n, par_p = parallel_transconductance(p, s)
-    main = sum(input_transconductance(p, s))
-    parallel = par_n + par_p
-    share_input = np.abs(main / (main + parallel)) ** 2
-    share_parallel = np.abs(parallel / (main + parallel)) ** 2
-    input_stage = p["noise_input_white"] ** 2 * (1 + p["noise_input_corner"] / frequency)
-    parallel_path = p["noise_parallel_white"] ** 2 * (1 + p["noise_parallel_corner"] / frequency)
-    return np.sqrt(share_input * input_stage + share_parallel * parallel_path)
+    main = input_transconductance(p, s)[0]
+    parallel = parallel_transconductance(p, s)[0]
+    flicker = p["noise_parallel_exponent"]
+    input_stage = p["noise_input_white"] ** 2 * (1 + (p["noise_input_corner"] / frequency) ** p["noise_input_exponent"])
+    parallel_pairs = p["noise_parallel_white"] ** 2 * (1 + (p["noise_parallel_corner"] / frequency) ** flicker)
+    parallel_output = p["noise_parallel_out_white"] ** 2 * (1 + (p["noise_parallel_out_corner"] / frequency) ** flicker)
+    current = np.abs(main) ** 2 * input_stage + np.abs(parallel) ** 2 * parallel_pairs + parallel_output
+    return np.sqrt(current) / np.abs(main + parallel)
 
 
 def integrated_noise(p, start=10.0, stop=1e6, points=2001):

@@ -14,24 +14,29 @@ def approx(value, rel=1e-6):
     return pytest.approx(value, rel=rel, abs=0)
 
 
-def test_flicker_fit_recovers_floor_and_corner():
-    frequency = np.geomspace(100, 1e6, 41)
-    density = 20e-9 * np.sqrt(1 + 3e3 / frequency)
-    white, corner = blocks.flicker_fit(frequency, density, 100, 1e6)
-    assert white == approx(20e-9, rel=1e-6)
-    assert corner == approx(3e3, rel=1e-6)
+def test_noise_fit_recovers_floor_and_corner():
+    frequency = np.geomspace(10, 1e6, 51)
+    white, corner, exponent = blocks.noise_fit(frequency, 20e-9 * np.sqrt(1 + (3e3 / frequency) ** 0.87))
+    assert white == approx(20e-9, rel=1e-4)
+    assert corner == approx(3e3, rel=1e-3)
+    assert exponent == approx(0.87, rel=1e-3)
 
 
-def test_flicker_fit_refuses_a_rising_density():
-    frequency = np.geomspace(100, 1e6, 41)
-    with pytest.raises(MeasurementError, match="no white floor"):
-        blocks.flicker_fit(frequency, 1e-9 * frequency, 100, 1e6)
+def test_noise_fit_separates_current_behind_a_gain():
+    frequency = np.geomspace(10, 1e6, 51)
+    gain = 20e-6 / (1 + 1j * frequency / 15e3)
+    density = np.sqrt(150e-9 ** 2 * (1 + 1e3 / frequency) + 2e-12 ** 2 * (1 + 5e3 / frequency) / np.abs(gain) ** 2)
+    white, corner, exponent, current, current_corner = blocks.noise_fit(frequency, density, gain)
+    assert exponent == approx(1, rel=1e-3)
+    assert white == approx(150e-9, rel=1e-3) and corner == approx(1e3, rel=1e-2)
+    assert current == approx(2e-12, rel=1e-3) and current_corner == approx(5e3, rel=1e-2)
 
 
-def test_flicker_fit_needs_both_points():
-    frequency = np.geomspace(100, 1e3, 11)
-    with pytest.raises(MeasurementError, match="does not reach"):
-        blocks.flicker_fit(frequency, np.ones(11), 1e3, 1e3)
+def test_noise_fit_refuses_a_resonance():
+    frequency = np.geomspace(10, 1e6, 51)
+    density = 20e-9 * (1 + 10 * np.exp(-np.log(frequency / 1e4) ** 2))
+    with pytest.raises(MeasurementError, match="not white plus flicker"):
+        blocks.noise_fit(frequency, density)
 
 
 def test_parallel_path_split():

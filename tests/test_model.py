@@ -26,8 +26,9 @@ def two_pole(gm1_total=G1):
         "gm3_n": G3 / 2, "gm3_p": G3 / 2,
         "cm1_n": CM1 / 2, "cm1_p": CM1 / 2,
         "rs": 1e-3,
-        "noise_input_white": 10e-9, "noise_input_corner": 1e3,
-        "noise_parallel_white": 10e-9, "noise_parallel_corner": 1e3,
+        "noise_input_white": 10e-9, "noise_input_corner": 1e3, "noise_input_exponent": 1.0,
+        "noise_parallel_white": 10e-9, "noise_parallel_corner": 1e3, "noise_parallel_exponent": 1.0,
+        "noise_parallel_out_white": 0.0, "noise_parallel_out_corner": 0.0,
         "offset_terms": [{"device": "a", "gain": 1.0, "sigma_vth": 3e-3}, {"device": "b", "gain": -0.5, "sigma_vth": 8e-3}],
     })
     return p
@@ -144,3 +145,9 @@ def test_supply_paths_add_to_the_whole():
     assert np.allclose(sum(paths.values()), whole, rtol=1e-9, atol=0)
     assert np.all(paths["pad_network"] == 0)
     assert abs(paths["followers"][1]) > abs(paths["followers"][0])
+
+
+def test_output_current_noise_is_referred_through_gm1():
+    p = two_pole()
+    p.update({"noise_input_white": 0.0, "noise_parallel_out_white": 1e-12, "noise_parallel_out_corner": 0.0})
+    assert model.input_noise_density(p, [1e4])[0] == pytest.approx(1e-12 / (G1 / 2), rel=1e-6, abs=0)
