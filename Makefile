@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout pictures check test signoff pending blocks headroom mismatch crossings clean
+.PHONY: all netlist layout pictures check test signoff pending blocks headroom mismatch crossings model-map datasheet clean
 
 all: netlist
 	signoff sim $(CONFIG) function --corner tt
@@ -69,6 +69,29 @@ mismatch: netlist
 # Crossings outside CI: each block's shortest bench, the function, loop-gain and step benches at every crossing of benches/crossings.toml.
 crossings: netlist
 	@status=0; for bench in function loopgain step $(BLOCK_BENCHES); do signoff sim benches/crossings.toml $$bench || status=1; done; exit $$status
+
+# Model against transistors outside CI: the model bench and the peaking map from 1 pF to 10 nF at every corner.
+# One call takes all corners, since each call empties its run folder.
+CORNERS := tt,slow,fast
+
+model-map: netlist layout
+	signoff sim $(CONFIG) model peaking_map --corner $(CORNERS) -j 8 --out build/model-map
+	python3 tools/model_map.py build/model-map doc
+
+# Datasheet outside CI: its benches at every corner, a mismatch run, the curves, then the tables
+# from these runs and from the sign-off report of this commit (make check first).
+DATASHEET_BENCHES := power psrr noise step_curves slew settling recovery disabled
+CORNER_DIRS = $(foreach corner,tt slow fast,build/datasheet/spec/$(1)/$(corner))
+
+datasheet: model-map
+	@test -s build/signoff/nelpad/report.json || { echo "no sign-off report: run make check first"; exit 1; }
+	signoff sim $(CONFIG) $(DATASHEET_BENCHES) --corner $(CORNERS) -j 8 --out build/datasheet
+	signoff sim $(CONFIG) mismatch --corner tt --samples 200 --seed 1 -j 8 --out build/datasheet-mismatch
+	python3 tools/datasheet_curves.py doc --step $(call CORNER_DIRS,step_curves) \
+	  --psrr $(call CORNER_DIRS,psrr) --noise $(call CORNER_DIRS,noise) \
+	  --model $(foreach corner,tt slow fast,build/model-map/spec/model/$(corner))
+	python3 tools/datasheet.py --report build/signoff/nelpad --runs build/datasheet \
+	  --mismatch build/datasheet-mismatch --map doc/model_map.json doc/datasheet.md
 
 clean:
 	rm -rf build

@@ -18,6 +18,9 @@ foreach case 0 1 2
   let ipad_ua = -i(vpad) * 1e6
   let pad_v = v(pad)
   echo "case $case: pad $&pad_v V, supply $&idd_ua uA, pad current $&ipad_ua uA"
+  let disabled_supply_ua = idd_ua
+  let disabled_pad_ua = ipad_ua
+  print disabled_supply_ua disabled_pad_ua
   let lowest = 10
   let highest = -10
   foreach well xparallel.tail_p xinput.tail_p xinput.tail_n gate_p gate_n

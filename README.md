@@ -66,6 +66,8 @@ These targets serve design work and are not part of CI:
 | `make mismatch` | 400 mismatch samples at typical and 100 each at slow and fast: offset, the parallel path's node X against the rails, quiescent current and power |
 | `make crossings` | each block's shortest bench and the function bench at the crossings of process, supply, temperature and passives in `benches/crossings.toml` |
 | `make pictures` | the layout pictures in `doc/`, written by `tools/render_layout.py` from the extracted GDS |
+| `make model-map` | the model bench and transistor peaking runs from 1 pF to 10 nF at three corners, compared by `tools/model_map.py` in `doc/datasheet_peaking_map.png`, `doc/datasheet_zout.png` and `doc/model_map.json` |
+| `make datasheet` | the model map, the datasheet benches at three corners and a 200-sample mismatch run, then the curves and the generated tables of `doc/datasheet.md` |
 
 The project needs the SKY130 kit under `PDK_ROOT`, ngspice, xschem, Magic, KLayout's Python module (`PYTHON_EXE` for the pictures), GNU make, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the sign-off command that judges every row of the specification and checks the drawn cells. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands on the pending list.
 
@@ -77,8 +79,8 @@ The project needs the SKY130 kit under `PDK_ROOT`, ngspice, xschem, Magic, KLayo
 | `spice/nelpad.spice` | the top cell, hand-written SPICE |
 | `layout/` | one Magic Tcl script for each drawn cell |
 | `benches/` | one ngspice deck a specification row, design decks (headroom, loop gain, mismatch, disabled states), block benches in `benches/blocks/`, and the crossings configuration |
-| `nelpad/` | measurement of peaking, supply rejection, THD, saturation margins and the compensation ratio from what the benches write |
+| `nelpad/` | measurement of peaking, supply rejection, THD, saturation margins and the compensation ratio from what the benches write, and the small-signal model (`model.py`) with its parameters from block simulations (`blocks.py`, run by the model bench `agreement.py`) |
 | `tests/` | tests of the measurement code with known answers, cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `tools/` | the README results table and the layout pictures |
-| `doc/` | design review, notes on design failures, layout pictures |
+| `tools/` | the README results table, the layout pictures, the model map and the datasheet's curves and tables |
+| `doc/` | the datasheet, design review, notes on design failures, pictures |
