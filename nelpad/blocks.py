@@ -7,7 +7,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from nelpad import MeasurementError
-from nelpad.compensation import instances, subcircuit
+from nelpad.compensation import FIXTURE, instances, subcircuit
 from nelpad.rawfile import read_vectors
 
 ROOT = Path(__file__).parents[1]
@@ -31,15 +31,6 @@ LOW, SPLIT, ZOUT, HIGH = 0, 1, 2, 3  # conductance, X split, the row's 100 kHz, 
 VTH_STEP = 1e-3
 NOISE_LOW, NOISE_HIGH = 10.0, 1e6
 
-FIXTURE = """\
-vdd vdd 0 {vdd}
-ibias vdd ibias 10u
-ven en_drive 0 {vdd}
-ren en_drive en 1k
-vsrc src 0 {vdd/2}
-rsrc src in 10k
-xdut in pad en ibias vdd 0 nelpad
-"""
 
 # Threshold mismatch of the kit's 1.8 V devices: sigma = A / sqrt(W L mult), with W and L in um.
 # The nfet_01v8 spread is scaled further by its size terms (SKY130 device models, nfet_01v8 subcircuit).
