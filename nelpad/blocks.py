@@ -27,10 +27,9 @@ INNER_NODES = ("FB", "DRIVE_N", "DRIVE_P", "GATE_N", "GATE_P", "ENB",
                "REF_INPUT", "REF_PARALLEL", "REF_FOLLOW_N", "REF_FOLLOW_P", "REF_CLASS_AB")
 
 FREQUENCIES = (1e3, 1e4, 1e5, 1e6, 1e7)
-LOW, SPLIT, ZOUT, HIGH = 0, 1, 2, 3  # conductance, X split, the row's 100 kHz, capacitance
+LOW, SPLIT, HIGH = 0, 1, 3  # points for conductance, the split at X, and capacitance
 VTH_STEP = 1e-3
 NOISE_LOW, NOISE_HIGH = 10.0, 1e6
-
 
 # Threshold mismatch of the kit's 1.8 V devices: sigma = A / sqrt(W L mult), with W and L in um.
 # The nfet_01v8 spread is scaled further by its size terms (SKY130 device models, nfet_01v8 subcircuit).
