@@ -145,13 +145,13 @@ The first build was run again with operating points of every device, broken-loop
    * - R7
      - Input noise above one 12-bit LSB (646 uV rms from 10 Hz to 1 MHz at tt), led by the input stage's folding mirror.
      - observation
-     - No row binds it. The folding sinks are now 1/4 instead of 2/0.5, four times the gate area. The model and the datasheet will report the noise.
-     - model and datasheet (pending list)
+     - No row binds it. The folding sinks are now 1/4 instead of 2/0.5, four times the gate area. The noise is now 682 uV rms at tt (218 nV/rtHz at 1 kHz, 538 at 100 kHz) on transistors, and the model gives 698 uV rms. The model places it in the parallel path: its pairs' flicker below 1 kHz (98%), and above 10 kHz the current noise of its output transconductor and mirrors, referred through its falling gain (83 to 85% at every corner). The input stage's mirror is no longer the leader. See the note on the model's noise.
+     - noise bench (``make datasheet``), model; datasheet
    * - R8
      - Supply rejection above crossover: 11 to 13 dB at 1 MHz against the 20 dB stretch rows.
      - observation
-     - Not attempted yet. The stretch rows stay on the pending list with their figures.
-     - psrr stretch rows
+     - The output pair's own supply pins dominate at 1 MHz (supply-path bench and the model's split by block): a drive node can follow its rail only if the Miller current through Cm1 is supplied, and only a correction referred to IN can supply it, which feeds the signal forward as well. Three recorded attempts put capacitors from IN into the parallel path's mirror diodes. The best reached 18.6 and 19.3 dB at slow but took the 150 pF step at fast to 23.1% and the peaking to 2.10 dB, so none was kept, and the rows stay at 8.9 and 12.9 dB at slow on the pending list. See the note on supply rejection at 1 MHz.
+     - psrr stretch rows; ``psrr_paths`` bench
    * - R9
      - fu/fc was 12.2 at fast with 150 pF, at its bound of 12.
      - minor
