@@ -78,7 +78,7 @@ model-map: netlist layout
 	signoff sim $(CONFIG) model peaking_map --corner $(CORNERS) -j 8 --out build/model-map
 	python3 tools/model_map.py build/model-map doc
 
-# Datasheet outside CI: its benches at every corner, a mismatch run, the curves, then the tables
+# Datasheet outside CI: its benches at every corner, a mismatch run on the schematics, the curves, then the tables
 # from these runs and from the sign-off report of this commit (make check first).
 DATASHEET_BENCHES := power psrr noise step_curves slew settling recovery disabled
 CORNER_DIRS = $(foreach corner,tt slow fast,build/datasheet/spec/$(1)/$(corner))
@@ -86,7 +86,7 @@ CORNER_DIRS = $(foreach corner,tt slow fast,build/datasheet/spec/$(1)/$(corner))
 datasheet: model-map
 	@test -s build/signoff/nelpad/report.json || { echo "no sign-off report: run make check first"; exit 1; }
 	signoff sim $(CONFIG) $(DATASHEET_BENCHES) --corner $(CORNERS) -j 8 --out build/datasheet
-	signoff sim $(CONFIG) mismatch --corner tt --samples 200 --seed 1 -j 8 --out build/datasheet-mismatch
+	signoff sim $(CONFIG) mismatch --corner tt --samples 200 --seed 1 -j 8 --schematic --out build/datasheet-mismatch
 	python3 tools/datasheet_curves.py doc --step $(call CORNER_DIRS,step_curves) \
 	  --psrr $(call CORNER_DIRS,psrr) --noise $(call CORNER_DIRS,noise) \
 	  --model $(foreach corner,tt slow fast,build/model-map/spec/model/$(corner))

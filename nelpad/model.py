@@ -6,8 +6,6 @@ import numpy as np
 
 from nelpad import MeasurementError
 
-BOLTZMANN = 1.380649e-23
-
 # Small-signal parameters, each taken from a block simulation at the corner (nelpad.blocks).
 # Conductances and transconductances in S, capacitances in F, resistances in Ohm.
 PARAMETERS = {
