@@ -66,7 +66,7 @@ def figure_rows(runs, models):
     row("Supply current, disabled", "uA",
         lambda c: f"{values(corner_run(runs, 'disabled', c), 'disabled_supply_ua', 3)[0]:.1f}")
     row("Pad current, disabled", "uA",
-        lambda c: f"{values(corner_run(runs, 'disabled', c), 'disabled_pad_ua', 3)[0]:.3g}")
+        lambda c: f"{values(corner_run(runs, 'disabled', c), 'disabled_pad_ua', 3)[0]:.3f}")
     for k, load in enumerate(("150 pF with 5 kOhm", "50 pF alone")):
         row(f"Slew rate, rising / falling, {load}", "V/us", lambda c, k=k: " / ".join(
             f"{values(corner_run(runs, 'slew', c), name, 2)[k]:.2f}" for name in ("slew_rise_v_per_us", "slew_fall_v_per_us")))
@@ -143,9 +143,10 @@ def main():
     parser.add_argument("--mismatch", type=Path, required=True, help="the --out folder of the mismatch run")
     parser.add_argument("--map", type=Path, required=True, help="model_map.json of tools/model_map.py")
     parser.add_argument("--models", type=Path, default=ROOT / "build/model-map", help="the --out folder of the model bench")
+    parser.add_argument("--commit", help="the commit the runs were made on, where it is not HEAD")
     args = parser.parse_args()
 
-    commit = current_commit()
+    commit = args.commit or current_commit()
     try:
         check_report(args.report)
         models = {c: model.load_parameters(args.models / "spec/model" / c / "model_parameters.json") for c in CORNERS}

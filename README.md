@@ -19,7 +19,7 @@ The buffer is stabilised by output impedance shaping rather than by a large Mill
 ## Results
 
 <!-- results begin -->
-From `signoff run signoff/nelpad.toml` on commit 8ae820c: nelpad_input_stage, nelpad_followers, nelpad_output_stage from their extracted layouts, nelpad_bias, nelpad_parallel_path, nelpad_pad_network as schematics with estimated wire loads. The Status column is sign-off's own wording; the Netlists column says what each row simulated.
+From `signoff run signoff/nelpad.toml` on commit e7d4e0d: nelpad_input_stage, nelpad_followers, nelpad_output_stage from their extracted layouts, nelpad_bias, nelpad_parallel_path, nelpad_pad_network as schematics with estimated wire loads. The Status column is sign-off's own wording; the Netlists column says what each row simulated.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
@@ -35,7 +35,7 @@ From `signoff run signoff/nelpad.toml` on commit 8ae820c: nelpad_input_stage, ne
 | Settled tracking error, 0.4 V to VDD-0.4 V into 5 kOhm with 50 pF | at most 5 | 0.2565 | mV | tt | 0.0543 | 0.2565 | met on the schematic | 3 extracted, 3 schematic |
 | Small-step overshoot, unloaded, 10 pF and 150 pF, each alone and with 5 kOhm | at most 25 | 11.219 | % | fast | 4.8269 | 11.219 | met on the schematic | 3 extracted, 3 schematic |
 | Settling within 5 mV after power-up and after enable | at most 10 | 5.9651 | us | tt | 3.7142 | 5.9651 | met on the schematic | 3 extracted, 3 schematic |
-| Model against transistors, unloaded closed-loop Zout at 100 kHz | at most 20 |  | % |  |  |  | not measured | 3 extracted, 3 schematic |
+| Model against transistors, unloaded closed-loop Zout at 100 kHz | at most 20 | 1.771 | % | fast | 0.937 | 1.771 | met on the schematic | 3 extracted, 3 schematic |
 | Rejection of VDD at 1 MHz | at least 20 | 8.941 | dB | slow | 8.941 | 10.51 | missed on the schematic (stretch) | 3 extracted, 3 schematic |
 | Rejection of VSS at 1 MHz | at least 20 | 12.869 | dB | slow | 12.869 | 13.726 | missed on the schematic (stretch) | 3 extracted, 3 schematic |
 | Peaking up to 1 nF | at most 6 | 6.345 | dB | tt | 5.167 | 6.345 | missed on the schematic (stretch) | 3 extracted, 3 schematic |
@@ -49,6 +49,10 @@ The input stage, the followers and the output stage are drawn in Magic, and ever
 | nelpad_input_stage | ![input stage](doc/layout_nelpad_input_stage.png) |
 | nelpad_followers | ![followers](doc/layout_nelpad_followers.png) |
 | nelpad_output_stage | ![output stage](doc/layout_nelpad_output_stage.png) |
+
+A Python model (`nelpad/model.py`) describes the buffer's small-signal loop node by node. The model bench (`python3 -m nelpad.agreement`, run by sign-off at every corner) simulates each block alone at the whole buffer's operating point, takes the model's transconductances, conductances and capacitances from those runs, and compares the model's unloaded |Zout| at 100 kHz with the whole buffer's. From the same parameters the model maps peaking from 1 pF to 10 nF and gives the offset sigma, the input noise and the supply rejection split by block. The datasheet (`doc/datasheet.md`) collects the figures and the main curves.
+
+The specification asks for no logic, so there is no logic bench, no OpenROAD flow and no logic fault. The planted faults are two circuit slips (`tests/faults/class_ab_reference_decimal.patch`, caught by the power row, and `tests/faults/parallel_path_cx_decimal.patch`, which moves the model's |Zout| and peaking and is caught by the stability row) and one layout slip (`tests/faults/followers_gate_via_missing.patch`, caught by LVS).
 
 ## Set-up
 
