@@ -145,7 +145,7 @@ The first build was run again with operating points of every device, broken-loop
    * - R7
      - Input noise above one 12-bit LSB (646 uV rms from 10 Hz to 1 MHz at tt), led by the input stage's folding mirror.
      - observation
-     - No row binds it. The folding sinks are now 1/4 instead of 2/0.5, four times the gate area. The noise is now 682 uV rms at tt (218 nV/rtHz at 1 kHz, 538 at 100 kHz) on transistors, and the model gives 698 uV rms. The model places it in the parallel path: its pairs' flicker below 1 kHz (98%), and above 10 kHz the current noise of its output transconductor and mirrors, referred through its falling gain (83 to 85% at every corner). The input stage's mirror is no longer the leader. See the note on the model's noise.
+     - No row binds it. The folding sinks are now 1/4 instead of 2/0.5, four times the gate area. The noise is now 682 uV rms at tt (218 nV/rtHz at 1 kHz, 538 at 100 kHz) on transistors, and the model gives 698 uV rms (``make datasheet`` on commit e7d4e0d). The model places it in the parallel path: its pairs' flicker below 1 kHz (98%), and above 10 kHz the current noise of its output transconductor and mirrors, referred through its falling gain (83 to 85% at every corner). The input stage's mirror is no longer the leader. See the note on the model's noise.
      - noise bench (``make datasheet``), model; datasheet
    * - R8
      - Supply rejection above crossover: 11 to 13 dB at 1 MHz against the 20 dB stretch rows.

@@ -155,6 +155,9 @@ def main():
         text = fill(text, "specification",
                     f"From `make check` (sign-off of every configuration, as CI runs it) on commit {commit}.\n\n"
                     + specification_table(args.report))
+        text = fill(text, "curves",
+                    f"From `make model-map` and `make datasheet` on commit {commit}: transistors on the extracted core, "
+                    "the model dotted or drawn as lines where it covers the curve.")
         text = fill(text, "figures",
                     f"From `make datasheet` on commit {commit}.\n\n" + figure_rows(args.runs, models)
                     + "\n\n" + mismatch_summary(args.mismatch))

@@ -8,12 +8,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parents[1]))
 
+from datasheet_curves import COLOURS  # noqa: E402
 from nelpad import MeasurementError, model  # noqa: E402
 from nelpad.peaking_map import map_peaking  # noqa: E402
 from nelpad.rawfile import read_vectors  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
-COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
 MAP_LOADS = np.geomspace(1e-12, 10e-9, 61)
 RESISTOR = 5e3
 
@@ -90,9 +90,10 @@ def main():
     parser = argparse.ArgumentParser(description="Peaking map and |Zout| of the model against transistor runs.")
     parser.add_argument("runs", type=Path, help="the --out folder of signoff sim with the model and peaking_map benches")
     parser.add_argument("directory", type=Path, help="where the pictures and the comparison go")
+    parser.add_argument("--commit", help="the commit the runs were made on, where it is not HEAD")
     args = parser.parse_args()
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    commit = args.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     run = f"make model-map, commit {commit}"
     try:
         p = {corner: parameters(args.runs, corner) for corner in CORNERS}

@@ -58,6 +58,10 @@ From `make check` (sign-off of every configuration, as CI runs it) on commit e7d
 
 ## Main curves
 
+<!-- curves begin -->
+From `make model-map` and `make datasheet` on commit e7d4e0d: transistors on the extracted core, the model dotted or drawn as lines where it covers the curve.
+<!-- curves end -->
+
 Peaking against load capacitance at VDD/2, from 1 pF to 10 nF, is shown with the model's map as lines and transistor runs as points. The shaded band is the binding range.
 
 ![peaking map](datasheet_peaking_map.png)
@@ -104,7 +108,7 @@ Over 200 mismatch samples at typical (seed 1), the output pair's quiescent curre
 
 The model (`nelpad/model.py`) is a nodal small-signal description of the buffer at one corner. It holds the input transconductor with its folded-cascode pole, the parallel path as an integrator at X followed by its output transconductor, the followers' gain, output conductance and gate-source capacitance, the output pair with its gate capacitances, Cm1 and Cm2, the class-AB injection into the drive nodes, the drive-node capacitance, Rs with the FB capacitance, and the load. Each value comes from a simulation of its block alone, with its ports held at the operating point of the whole buffer and a small AC source on one port at a time (`nelpad/blocks.py`). The offset sigma sums the threshold sigma of every parallel-path device times its measured step response at PAD. The noise sums the drive-node noise of the input stage and of the parallel path, each fitted as a white floor with flicker, and refers it through their combined transconductance.
 
-The model row of the specification compares its unloaded closed-loop |Zout| at 100 kHz with the whole buffer's at every corner. Alone, the peaking map stays within 0.45 dB of the transistors at every load and corner. The parameters are taken with PAD unloaded, and the DC current of 5 kOhm moves the output pair away from that operating point, so with 5 kOhm the map differs by up to 0.95 dB up to 3.3 nF and by 2.4 dB at 10 nF (tt). The model leaves out the bias cell's own supply dependence, which sets the rejection of VSS below 1 kHz at slow (65.8 dB on transistors at 100 Hz against 75.2 dB in the model). The model also splits the supply rejection by block. At 1 MHz the output pair's own supply transconductance at PAD dominates, because the loop has little gain left there, while the class-AB injection into the two drive nodes cancels between the sides.
+The model row of the specification compares its unloaded closed-loop |Zout| at 100 kHz with the whole buffer's at every corner. In `make model-map` and `make datasheet` on commit e7d4e0d the peaking map, alone, stays within 0.45 dB of the transistors at every load and corner. The parameters are taken with PAD unloaded, and the DC current of 5 kOhm moves the output pair away from that operating point, so with 5 kOhm the map differs by up to 0.95 dB up to 3.3 nF and by 2.4 dB at 10 nF (tt). The model leaves out the bias cell's own supply dependence, which sets the rejection of VSS below 1 kHz at slow (65.8 dB on transistors at 100 Hz against 75.2 dB in the model). The model also splits the supply rejection by block. At 1 MHz the output pair's own supply transconductance at PAD dominates, because the loop has little gain left there, while the class-AB injection into the two drive nodes cancels between the sides.
 
 <!-- model begin -->
 From `make check` and `make model-map` on commit e7d4e0d.
