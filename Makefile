@@ -7,10 +7,14 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 PYTHON_EXE ?= python3
+# The pinned packages of requirements.txt, in a virtual environment of the project's own; the user's Python is left untouched.
+VENV := build/venv
+VENV_PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist layout pictures check test signoff pending blocks headroom mismatch crossings model-map datasheet clean
+.PHONY: all netlist layout venv pictures check test signoff pending blocks headroom mismatch crossings model-map datasheet clean
 
-all: netlist
+# The function bench simulates the drawn cells from their layouts, so both the netlists and the layouts come first.
+all: netlist layout
 	signoff sim $(CONFIG) function --corner tt
 
 netlist: $(NETLISTS)
@@ -38,7 +42,21 @@ pictures: netlist layout
 	  $(PYTHON_EXE) tools/render_layout.py build/extracted/$$cell.gds doc/layout_$$cell.png || exit 1; \
 	done
 
-test:
+# Made once, and made anew when requirements.txt changes (its copy in the venv is the stamp). The old venv is removed
+# first, so that python3 is the machine's, not the old venv's.
+venv: $(VENV)/requirements.txt
+
+$(VENV)/requirements.txt: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check --no-input -r requirements.txt
+	cp requirements.txt $@
+
+# The venv's python3 comes first on PATH, for the tests and for the post scripts and command benches that signoff runs
+# as python3 -m nelpad.... Any exit of pytest but 0 fails, its 5 (no test collected) too.
+test check: export PATH := $(VENV_PATH)
+
+test: venv
 	python3 -m pytest -q tests
 
 pending:
@@ -51,14 +69,15 @@ BLOCK_BENCHES := blk_bias blk_input_stage blk_parallel_path blk_followers blk_ou
 blocks: netlist
 	for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --schematic || exit 1; done
 
-headroom: netlist
-	for corner in tt slow fast; do signoff sim $(CONFIG) headroom --corner $$corner --schematic || exit 1; done
+headroom: netlist layout
+	signoff sim $(CONFIG) headroom --corner tt,slow,fast --out build/headroom/extracted
+	signoff sim $(CONFIG) headroom --corner tt,slow,fast --schematic --out build/headroom/schematic
 
 # Every configuration is run whole, and a failure of one does not hide the others.
 signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: netlist layout pending test signoff
+check: venv netlist layout pending test signoff
 
 # Mismatch outside CI: offset, X against the rails, Iq and power, from the schematics.
 mismatch: netlist

@@ -57,9 +57,11 @@ The specification asks for no logic, so there is no logic bench, no OpenROAD flo
 ## Set-up
 
 ```
-make          # netlists from the schematics, then the typical function bench with its figures
-make check    # layouts, tests and sign-off of every configuration, as CI runs them
+make          # netlists from the schematics and layouts of the drawn cells, then the typical function bench with its figures
+make check    # the pinned Python packages in build/venv, then layouts, tests and sign-off of every configuration, as CI runs them
 ```
+
+`make` builds all that the function bench simulates, the netlists of every cell and the Magic layouts of the drawn ones, and prints the bench's figures at typical. `make check` first installs the packages of `requirements.txt` into a virtual environment in `build/venv`, once and again only when that file changes, and leaves your own Python untouched. It then runs the tests and the sign-off of every configuration with that environment first on `PATH`, so that the Python steps which sign-off runs find their packages.
 
 These targets serve design work and are not part of CI:
 
@@ -73,7 +75,7 @@ These targets serve design work and are not part of CI:
 | `make model-map` | the model bench and transistor peaking runs from 1 pF to 10 nF at three corners, compared by `tools/model_map.py` in `doc/datasheet_peaking_map.png`, `doc/datasheet_zout.png` and `doc/model_map.json` |
 | `make datasheet` | the model map, the datasheet benches at three corners and a 200-sample mismatch run, then the curves and the generated tables of `doc/datasheet.md` |
 
-The project needs the SKY130 kit under `PDK_ROOT`, ngspice, xschem, Magic, KLayout's Python module (`PYTHON_EXE` for the pictures), GNU make, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the sign-off command that judges every row of the specification and checks the drawn cells. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands on the pending list.
+The project needs the SKY130 kit under `PDK_ROOT`, ngspice, xschem, Magic, KLayout's Python module (`PYTHON_EXE` for the pictures), GNU make, git, Python 3.11 with its `venv` module (`make check` installs the packages of `requirements.txt`), and `signoff`, the sign-off command that judges every row of the specification and checks the drawn cells. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands on the pending list.
 
 ## Files
 
