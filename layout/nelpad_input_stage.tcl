@@ -285,9 +285,9 @@ set top_devices {
     M31 pfet_01v8 6 2.4 2 {VDD FOLD_TOP_FB VDD} bar
     M33 pfet_01v8 6 2.4 2 {VDD FOLD_TOP_P VDD} bar
     M17 pfet_01v8 6 2.4 2 {VDD FOLD_REF VDD} diode
-    M6 pfet_01v8 0.42 0.35 1 {CASC_P_STACK1 CASC_P} diode
+    M6 pfet_01v8 5 0.35 1 {CASC_P_STACK1 CASC_P} diode
     M9 pfet_01v8 0.42 0.35 1 {CASC_P_STACK2 CASC_P_STACK1} CASC_P
-    M11 pfet_01v8 0.42 0.37 1 {VDD CASC_P_STACK2} CASC_P
+    M11 pfet_01v8 0.42 0.47 1 {VDD CASC_P_STACK2} CASC_P
     M1 pfet_01v8 6 0.5 2 {VDD REF_INPUT VDD} diode
     M2 pfet_01v8 6 0.5 2 {VDD REF_INPUT VDD} diode
     M3 pfet_01v8 6 0.5 1 {VDD CASC_N} bar

@@ -42,24 +42,24 @@ C {lab_pin.sym} 20 640 0 0 {name=lm5g sig_type=std_logic lab=CASC_N}
 C {lab_pin.sym} 60 670 0 1 {name=lm5b2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 60 640 0 1 {name=lm5k sig_type=std_logic lab=VSS}
 T {copy of M4, pulls 0.5 uA through the PMOS cascode bias stack} 130 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 40 800 0 0 {name=M6 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 40 800 0 0 {name=M6 W=5 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 770 0 1 {name=lm6t sig_type=std_logic lab=CASC_P_STACK1}
 C {lab_pin.sym} 20 800 0 0 {name=lm6g sig_type=std_logic lab=CASC_P}
 C {lab_pin.sym} 60 830 0 1 {name=lm6b2 sig_type=std_logic lab=CASC_P}
 C {lab_pin.sym} 60 800 0 1 {name=lm6k sig_type=std_logic lab=VDD}
-T {PMOS cascode bias, diode end of a stack of three 0.42 wide devices, whose upper two run in triode by design; short devices keep the top sources' drop near 0.1 V at slow and 0.14 V at fast} 130 790 0 0 0.2 0.2 {}
+T {PMOS cascode bias, diode end of a stack whose upper two devices run in triode by design. 5/0.35 runs the diode near weak inversion, so its VSG falls at fast more than at slow and gives the cascodes (M37) their 50 mV at fast without taking it from the top sources at slow} 130 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 800 0 0 {name=M9 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 770 0 1 {name=lm9t sig_type=std_logic lab=CASC_P_STACK2}
 C {lab_pin.sym} 400 800 0 0 {name=lm9g sig_type=std_logic lab=CASC_P}
 C {lab_pin.sym} 440 830 0 1 {name=lm9b2 sig_type=std_logic lab=CASC_P_STACK1}
 C {lab_pin.sym} 440 800 0 1 {name=lm9k sig_type=std_logic lab=VDD}
 T {middle of the PMOS cascode bias stack, 0.35 long, in triode by design} 480 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 640 0 0 {name=M11 W=0.42 L=0.37 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 640 0 0 {name=M11 W=0.42 L=0.47 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 610 0 1 {name=lm11t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 640 0 0 {name=lm11g sig_type=std_logic lab=CASC_P}
 C {lab_pin.sym} 440 670 0 1 {name=lm11b2 sig_type=std_logic lab=CASC_P_STACK2}
 C {lab_pin.sym} 440 640 0 1 {name=lm11k sig_type=std_logic lab=VDD}
-T {top of the stack, in triode by design, 0.37 long to center the top sources between their limits (50 mV above saturation at slow, 50 mV left to the cascode with DRIVE_P 0.27 V below VDD at fast)} 510 630 0 0 0.2 0.2 {}
+T {top of the stack, in triode by design, 0.47 long to center the top sources between their limits (50 mV above saturation at slow, 50 mV left to the cascode with DRIVE_P 0.27 V below VDD at fast)} 510 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 40 960 0 0 {name=M7 W=6 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 930 0 1 {name=lm7t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 960 0 0 {name=lm7g sig_type=std_logic lab=REF_INPUT}

@@ -28,7 +28,7 @@ C {lab_pin.sym} 20 230 0 1 {name=l5 sig_type=std_logic lab=TAIL_P}
 C {lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=REF_PARALLEL}
 C {lab_pin.sym} 20 170 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 200 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {input tail, 2 uA, sets the slew of X. Above the switch point at slow it keeps only about 15 mV above saturation, since TAIL_P must rise to hand the tail over; the switch then steers the current and the pair it feeds is off, so the lost output resistance costs nothing} 60 190 0 0 0.2 0.2 {}
+T {input tail, 2 uA, sets the slew of X. Above the switch point at slow it keeps only about 15 mV above saturation, since TAIL_P must rise to hand the tail over; the switch then steers the current and the pair it feeds is off, so the lost output resistance costs nothing. TAIL_P is held there by the switch reference, so below 1.60 V at slow with IN at VDD-0.4 V the device leaves saturation and the tail handed to the NMOS pair falls (27% of it left at 1.50 V)} 60 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M3 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l9 sig_type=std_logic lab=BIAS_N}
 C {lab_pin.sym} -20 400 0 0 {name=l10 sig_type=std_logic lab=REF_PARALLEL}
