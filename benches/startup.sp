@@ -1,7 +1,8 @@
-* NELPAD start-up: VDD ramp with EN high, EN rising with VDD up, into 150 pF with 5 kOhm, at three input levels; disabled currents
+* NELPAD start-up: VDD ramp with EN tied to VDD, and EN rising after a long disable, into 150 pF with 5 kOhm and into 10 pF alone, at three input levels; disabled currents
 .include $ROOT/spice/nelpad.spice
 .param mode=0
 .param level=1
+.param heavy=1
 
 * POWER-UP OR ENABLE
 vdd vdd 0 pwl(0 {mode == 0 ? 0 : vdd} 1u {mode == 0 ? 0 : vdd} 2u {vdd})
@@ -11,8 +12,8 @@ ren en_drive en 1k
 vsrc src 0 {level == 0 ? 0.4 : (level == 1 ? vdd/2 : vdd - 0.4)}
 rsrc src in 10k
 xdut in pad en ibias vdd 0 nelpad
-rload pad 0 5k
-cload pad 0 150p
+rload pad 0 {heavy == 1 ? 5k : 1e12}
+cload pad 0 {heavy == 1 ? 150p : 10p}
 
 * DISABLED COPY, PAD HELD AT MID-SUPPLY
 voff vdd_off 0 {vdd}
@@ -22,7 +23,7 @@ vsrc_off in_off 0 {vdd/2}
 xoff in_off pad_off 0 ibias_off vdd_off 0 nelpad
 
 .control
-save v(pad) v(src) i(voff) i(vpad)
+save v(pad) v(src) v(xdut.enb) i(voff) i(vpad)
 op
 let idd_off_ua = -i(voff) * 1e6
 let ipad_off_na = i(vpad) * 1e9
@@ -30,26 +31,42 @@ print idd_off_ua ipad_off_na
 destroy all
 
 * SETTLING AND EXCURSION PAST THE FINAL VALUE
-foreach lv 0 1 2
-  foreach m 0 1
-    alterparam level = $lv
-    alterparam mode = $m
-    reset
-    tran 5n 30u
-    if $m = 0
-      let t_event = 1u
-    else
-      let t_event = 3u
+* Settling is timed from the event. The excursion is taken from the release (ENB falling),
+* past the final value in the direction PAD then travels: until the release PAD is high
+* impedance, and 10 pF alone drifts on the output devices' leakage (to either side).
+foreach load 1 0
+  foreach lv 0 1 2
+    foreach m 0 1
+      alterparam heavy = $load
+      alterparam level = $lv
+      alterparam mode = $m
+      reset
+      tran 5n 30u
+      if $m = 0
+        let t_event = 1u
+      else
+        let t_event = 3u
+      end
+      meas tran t_release when v(xdut.enb)=0.5*vdd fall=last
+      meas tran v_start find v(pad) at=$&t_release
+      meas tran v_final find v(pad) at=29.9u
+      meas tran v_peak max v(pad) from=$&t_release to=30u
+      meas tran v_dip min v(pad) from=$&t_release to=30u
+      meas tran v_drift max v(pad) from=$&t_event to=$&t_release
+      let err = abs(v(pad) - v_final)
+      meas tran t_in when err=5m fall=last
+      let settle_us = (t_in - t_event) * 1e6
+      if v_final >= v_start
+        let excursion_mv = (v_peak - v_final) * 1e3
+      else
+        let excursion_mv = (v_final - v_dip) * 1e3
+      end
+      let release_us = (t_release - t_event) * 1e6
+      let drift_mv = (v_drift - v_final) * 1e3
+      echo "load $load level $lv mode $m"
+      print settle_us excursion_mv release_us drift_mv
+      destroy all
     end
-    meas tran v_final find v(pad) at=29.9u
-    meas tran v_peak max v(pad) from=$&t_event to=30u
-    let err = abs(v(pad) - v_final)
-    meas tran t_in when err=5m fall=last
-    let settle_us = (t_in - t_event) * 1e6
-    let excursion_mv = (v_peak - v_final) * 1e3
-    echo "level $lv mode $m"
-    print settle_us excursion_mv
-    destroy all
   end
 end
 .endc

@@ -6,6 +6,8 @@ S {}
 E {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=EN}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=IBIAS}
+C {iopin.sym} -400 -100 0 0 {name=p11 lab=GOOD}
+C {iopin.sym} -400 -70 0 0 {name=p12 lab=ACTIVE}
 C {iopin.sym} -400 -340 0 0 {name=p3 lab=ENB}
 C {iopin.sym} -400 -310 0 0 {name=p4 lab=REF_INPUT}
 C {iopin.sym} -400 -280 0 0 {name=p5 lab=REF_PARALLEL}
@@ -55,7 +57,7 @@ T {one fifth of M0, 2 uA} 610 150 0 0 0.18 0.18 {}
 T {ENABLE} 0 460 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M6 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l_M6_D sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} -20 520 0 0 {name=l_M6_G sig_type=std_logic lab=EN}
+C {lab_pin.sym} -20 520 0 0 {name=l_M6_G sig_type=std_logic lab=ACTIVE}
 C {lab_pin.sym} 20 550 0 1 {name=l_M6_S sig_type=std_logic lab=NGATE}
 C {lab_pin.sym} 20 520 0 1 {name=l_M6_B sig_type=std_logic lab=VSS}
 T {passes the diode voltage, carries no DC current} 90 510 0 0 0.18 0.18 {}
@@ -66,17 +68,17 @@ C {lab_pin.sym} 540 550 0 1 {name=l_M7_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 520 0 1 {name=l_M7_B sig_type=std_logic lab=VSS}
 T {holds the mirror gates at VSS while disabled} 610 510 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 520 0 0 {name=M8 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 550 0 1 {name=l_M8_D sig_type=std_logic lab=ENB_FAST}
-C {lab_pin.sym} 1020 520 0 0 {name=l_M8_G sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1060 550 0 1 {name=l_M8_D sig_type=std_logic lab=ACTIVE}
+C {lab_pin.sym} 1020 520 0 0 {name=l_M8_G sig_type=std_logic lab=ENB_FAST}
 C {lab_pin.sym} 1060 490 0 1 {name=l_M8_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1060 520 0 1 {name=l_M8_B sig_type=std_logic lab=VDD}
-T {enable inverter, twice the NMOS for equal edges} 1130 510 0 0 0.18 0.18 {}
+T {ACTIVE, twice the NMOS for equal edges} 1130 510 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 520 0 0 {name=M9 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 490 0 1 {name=l_M9_D sig_type=std_logic lab=ENB_FAST}
-C {lab_pin.sym} 1540 520 0 0 {name=l_M9_G sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1580 490 0 1 {name=l_M9_D sig_type=std_logic lab=ACTIVE}
+C {lab_pin.sym} 1540 520 0 0 {name=l_M9_G sig_type=std_logic lab=ENB_FAST}
 C {lab_pin.sym} 1580 550 0 1 {name=l_M9_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 520 0 1 {name=l_M9_B sig_type=std_logic lab=VSS}
-T {enable inverter} 1650 510 0 0 0.18 0.18 {}
+T {ACTIVE} 1650 510 0 0 0.18 0.18 {}
 T {ESTIMATED WIRE LOADS} 0 820 0 0 0.35 0.35 {}
 C {devices/capa.sym} 0 880 0 0 {name=C1 m=1 value=2f}
 C {lab_pin.sym} 0 850 0 0 {name=l_C1_P sig_type=std_logic lab=NGATE}
@@ -155,10 +157,10 @@ C {lab_pin.sym} 2820 600 0 1 {name=l_m17_3 sig_type=std_logic lab=VSS}
 T {sharpens the release edge} 2860 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 0 0 0 {name=M18 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3420 30 0 1 {name=l_m18_0 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 3380 0 0 0 {name=l_m18_1 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 3380 0 0 0 {name=l_m18_1 sig_type=std_logic lab=ACTIVE}
 C {lab_pin.sym} 3420 -30 0 1 {name=l_m18_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3420 0 0 1 {name=l_m18_3 sig_type=std_logic lab=VDD}
-T {ENB is high while EN is low} 3460 -10 0 0 0.2 0.2 {}
+T {ENB is high while ACTIVE is low} 3460 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 200 0 0 {name=M19 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3420 230 0 1 {name=l_m19_0 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 3380 200 0 0 {name=l_m19_1 sig_type=std_logic lab=READY}
@@ -167,7 +169,7 @@ C {lab_pin.sym} 3420 200 0 1 {name=l_m19_3 sig_type=std_logic lab=VDD}
 T {or until the delay has run out} 3460 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 400 0 0 {name=M20 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3420 370 0 1 {name=l_m20_0 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 3380 400 0 0 {name=l_m20_1 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 3380 400 0 0 {name=l_m20_1 sig_type=std_logic lab=ACTIVE}
 C {lab_pin.sym} 3420 430 0 1 {name=l_m20_2 sig_type=std_logic lab=ENB_STACK}
 C {lab_pin.sym} 3420 400 0 1 {name=l_m20_3 sig_type=std_logic lab=VSS}
 T {series pair, twice the inverter NMOS} 3460 390 0 0 0.2 0.2 {}
@@ -197,3 +199,138 @@ C {lab_pin.sym} 2560 1070 0 0 {name=l_c14_b sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 2680 1040 0 0 {name=C15 m=1 value=2f}
 C {lab_pin.sym} 2680 1010 0 0 {name=l_c15_a sig_type=std_logic lab=ENB_STACK}
 C {lab_pin.sym} 2680 1070 0 0 {name=l_c15_b sig_type=std_logic lab=VSS}
+T {EN FILTER} 0 1340 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M22 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1430 0 1 {name=l_M22_D sig_type=std_logic lab=EN_INV}
+C {lab_pin.sym} -20 1400 0 0 {name=l_M22_G sig_type=std_logic lab=EN}
+C {lab_pin.sym} 20 1370 0 1 {name=l_M22_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1400 0 1 {name=l_M22_B sig_type=std_logic lab=VDD}
+T {EN inverter} 90 1390 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1400 0 0 {name=M23 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 1370 0 1 {name=l_M23_D sig_type=std_logic lab=EN_INV}
+C {lab_pin.sym} 500 1400 0 0 {name=l_M23_G sig_type=std_logic lab=EN}
+C {lab_pin.sym} 540 1430 0 1 {name=l_M23_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 1400 0 1 {name=l_M23_B sig_type=std_logic lab=VSS}
+T {EN inverter} 610 1390 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1400 0 0 {name=M24 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1430 0 1 {name=l_M24_D sig_type=std_logic lab=FILT}
+C {lab_pin.sym} 1020 1400 0 0 {name=l_M24_G sig_type=std_logic lab=EN_INV}
+C {lab_pin.sym} 1060 1370 0 1 {name=l_M24_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1060 1400 0 1 {name=l_M24_B sig_type=std_logic lab=VDD}
+T {recharges the filter within about 30 ns of EN rising, so enable is not delayed} 1130 1390 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1400 0 0 {name=M25 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 1370 0 1 {name=l_M25_D sig_type=std_logic lab=FILT}
+C {lab_pin.sym} 1540 1400 0 0 {name=l_M25_G sig_type=std_logic lab=EN_INV}
+C {lab_pin.sym} 1580 1430 0 1 {name=l_M25_S sig_type=std_logic lab=FILT_SINK}
+C {lab_pin.sym} 1580 1400 0 1 {name=l_M25_B sig_type=std_logic lab=VSS}
+T {passes the sink only while EN is low} 1650 1390 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 1400 0 0 {name=M26 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 1370 0 1 {name=l_M26_D sig_type=std_logic lab=FILT_SINK}
+C {lab_pin.sym} 2060 1400 0 0 {name=l_M26_G sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 2100 1430 0 1 {name=l_M26_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2100 1400 0 1 {name=l_M26_B sig_type=std_logic lab=VSS}
+T {one tenth of M0, 1 uA from the IBIAS diode, which runs in both states} 2170 1390 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 1400 0 0 {name=C27 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2600 1370 0 1 {name=l_c27_a sig_type=std_logic lab=FILT}
+C {lab_pin.sym} 2600 1430 0 1 {name=l_c27_b sig_type=std_logic lab=VSS}
+T {2 pF discharged at 1 uA: an EN low must last about 2 us before the Schmitt trigger below reads it} 2660 1390 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M28 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1630 0 1 {name=l_M28_D sig_type=std_logic lab=SCHMITT_P}
+C {lab_pin.sym} -20 1600 0 0 {name=l_M28_G sig_type=std_logic lab=FILT}
+C {lab_pin.sym} 20 1570 0 1 {name=l_M28_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1600 0 1 {name=l_M28_B sig_type=std_logic lab=VDD}
+T {Schmitt trigger on the slow edge of FILT} 90 1590 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1600 0 0 {name=M29 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 1630 0 1 {name=l_M29_D sig_type=std_logic lab=FILT_B}
+C {lab_pin.sym} 500 1600 0 0 {name=l_M29_G sig_type=std_logic lab=FILT}
+C {lab_pin.sym} 540 1570 0 1 {name=l_M29_S sig_type=std_logic lab=SCHMITT_P}
+C {lab_pin.sym} 540 1600 0 1 {name=l_M29_B sig_type=std_logic lab=VDD}
+T {Schmitt trigger} 610 1590 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1600 0 0 {name=M30 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1570 0 1 {name=l_M30_D sig_type=std_logic lab=FILT_B}
+C {lab_pin.sym} 1020 1600 0 0 {name=l_M30_G sig_type=std_logic lab=FILT}
+C {lab_pin.sym} 1060 1630 0 1 {name=l_M30_S sig_type=std_logic lab=SCHMITT_N}
+C {lab_pin.sym} 1060 1600 0 1 {name=l_M30_B sig_type=std_logic lab=VSS}
+T {Schmitt trigger} 1130 1590 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1600 0 0 {name=M31 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 1570 0 1 {name=l_M31_D sig_type=std_logic lab=SCHMITT_N}
+C {lab_pin.sym} 1540 1600 0 0 {name=l_M31_G sig_type=std_logic lab=FILT}
+C {lab_pin.sym} 1580 1630 0 1 {name=l_M31_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 1600 0 1 {name=l_M31_B sig_type=std_logic lab=VSS}
+T {Schmitt trigger} 1650 1590 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 1600 0 0 {name=M32 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 1630 0 1 {name=l_M32_D sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2060 1600 0 0 {name=l_M32_G sig_type=std_logic lab=FILT_B}
+C {lab_pin.sym} 2100 1570 0 1 {name=l_M32_S sig_type=std_logic lab=SCHMITT_P}
+C {lab_pin.sym} 2100 1600 0 1 {name=l_M32_B sig_type=std_logic lab=VDD}
+T {hysteresis feedback} 2170 1590 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1600 0 0 {name=M33 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 1570 0 1 {name=l_M33_D sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2580 1600 0 0 {name=l_M33_G sig_type=std_logic lab=FILT_B}
+C {lab_pin.sym} 2620 1630 0 1 {name=l_M33_S sig_type=std_logic lab=SCHMITT_N}
+C {lab_pin.sym} 2620 1600 0 1 {name=l_M33_B sig_type=std_logic lab=VSS}
+T {hysteresis feedback} 2690 1590 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=M34 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1830 0 1 {name=l_M34_D sig_type=std_logic lab=EN_FILTERED}
+C {lab_pin.sym} -20 1800 0 0 {name=l_M34_G sig_type=std_logic lab=FILT_B}
+C {lab_pin.sym} 20 1770 0 1 {name=l_M34_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1800 0 1 {name=l_M34_B sig_type=std_logic lab=VDD}
+T {filtered EN} 90 1790 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1800 0 0 {name=M35 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 1770 0 1 {name=l_M35_D sig_type=std_logic lab=EN_FILTERED}
+C {lab_pin.sym} 500 1800 0 0 {name=l_M35_G sig_type=std_logic lab=FILT_B}
+C {lab_pin.sym} 540 1830 0 1 {name=l_M35_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 1800 0 1 {name=l_M35_B sig_type=std_logic lab=VSS}
+T {filtered EN} 610 1790 0 0 0.18 0.18 {}
+T {SUPPLY-GOOD GATE} 0 1940 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=M36 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2030 0 1 {name=l_M36_D sig_type=std_logic lab=ENB_FAST}
+C {lab_pin.sym} -20 2000 0 0 {name=l_M36_G sig_type=std_logic lab=EN_FILTERED}
+C {lab_pin.sym} 20 1970 0 1 {name=l_M36_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 2000 0 1 {name=l_M36_B sig_type=std_logic lab=VDD}
+T {ENB_FAST is low only while the filtered EN and GOOD are both high} 90 1990 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 2000 0 0 {name=M37 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 2030 0 1 {name=l_M37_D sig_type=std_logic lab=ENB_FAST}
+C {lab_pin.sym} 500 2000 0 0 {name=l_M37_G sig_type=std_logic lab=GOOD}
+C {lab_pin.sym} 540 1970 0 1 {name=l_M37_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 2000 0 1 {name=l_M37_B sig_type=std_logic lab=VDD}
+T {NAND} 610 1990 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2000 0 0 {name=M38 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1970 0 1 {name=l_M38_D sig_type=std_logic lab=ENB_FAST}
+C {lab_pin.sym} 1020 2000 0 0 {name=l_M38_G sig_type=std_logic lab=EN_FILTERED}
+C {lab_pin.sym} 1060 2030 0 1 {name=l_M38_S sig_type=std_logic lab=NAND_STACK}
+C {lab_pin.sym} 1060 2000 0 1 {name=l_M38_B sig_type=std_logic lab=VSS}
+T {series pair, twice the inverter NMOS} 1130 1990 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 2000 0 0 {name=M39 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 1970 0 1 {name=l_M39_D sig_type=std_logic lab=NAND_STACK}
+C {lab_pin.sym} 1540 2000 0 0 {name=l_M39_G sig_type=std_logic lab=GOOD}
+C {lab_pin.sym} 1580 2030 0 1 {name=l_M39_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 2000 0 1 {name=l_M39_B sig_type=std_logic lab=VSS}
+T {series pair} 1650 1990 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2200 2200 0 0 {name=C40 m=1 value=2f}
+C {lab_pin.sym} 2200 2170 0 0 {name=l_c40_a sig_type=std_logic lab=EN_INV}
+C {lab_pin.sym} 2200 2230 0 0 {name=l_c40_b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2320 2200 0 0 {name=C41 m=1 value=2f}
+C {lab_pin.sym} 2320 2170 0 0 {name=l_c41_a sig_type=std_logic lab=FILT_SINK}
+C {lab_pin.sym} 2320 2230 0 0 {name=l_c41_b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2440 2200 0 0 {name=C42 m=1 value=2f}
+C {lab_pin.sym} 2440 2170 0 0 {name=l_c42_a sig_type=std_logic lab=SCHMITT_P}
+C {lab_pin.sym} 2440 2230 0 0 {name=l_c42_b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2560 2200 0 0 {name=C43 m=1 value=2f}
+C {lab_pin.sym} 2560 2170 0 0 {name=l_c43_a sig_type=std_logic lab=SCHMITT_N}
+C {lab_pin.sym} 2560 2230 0 0 {name=l_c43_b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2680 2200 0 0 {name=C44 m=1 value=2f}
+C {lab_pin.sym} 2680 2170 0 0 {name=l_c44_a sig_type=std_logic lab=FILT_B}
+C {lab_pin.sym} 2680 2230 0 0 {name=l_c44_b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2800 2200 0 0 {name=C45 m=1 value=2f}
+C {lab_pin.sym} 2800 2170 0 0 {name=l_c45_a sig_type=std_logic lab=EN_FILTERED}
+C {lab_pin.sym} 2800 2230 0 0 {name=l_c45_b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2920 2200 0 0 {name=C46 m=1 value=2f}
+C {lab_pin.sym} 2920 2170 0 0 {name=l_c46_a sig_type=std_logic lab=NAND_STACK}
+C {lab_pin.sym} 2920 2230 0 0 {name=l_c46_b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3040 2200 0 0 {name=C47 m=1 value=20f}
+C {lab_pin.sym} 3040 2170 0 0 {name=l_c47_a sig_type=std_logic lab=ACTIVE}
+C {lab_pin.sym} 3040 2230 0 0 {name=l_c47_b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3160 2200 0 0 {name=C48 m=1 value=20f}
+C {lab_pin.sym} 3160 2170 0 0 {name=l_c48_a sig_type=std_logic lab=GOOD}
+C {lab_pin.sym} 3160 2230 0 0 {name=l_c48_b sig_type=std_logic lab=VSS}

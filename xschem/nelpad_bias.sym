@@ -14,9 +14,15 @@ T {EN} -75 -116 0 0 0.2 0.2 {}
 L 4 -100 -90 -80 -90 {}
 B 5 -102.5 -92.5 -97.5 -87.5 {name=IBIAS dir=inout}
 T {IBIAS} -75 -96 0 0 0.2 0.2 {}
+L 4 -100 -70 -80 -70 {}
+B 5 -102.5 -72.5 -97.5 -67.5 {name=GOOD dir=inout}
+T {GOOD} -75 -76 0 0 0.2 0.2 {}
 L 4 80 -110 100 -110 {}
 B 5 97.5 -112.5 102.5 -107.5 {name=ENB dir=inout}
 T {ENB} 75 -116 0 1 0.2 0.2 {}
+L 4 80 10 100 10 {}
+B 5 97.5 7.5 102.5 12.5 {name=ACTIVE dir=inout}
+T {ACTIVE} 75 4 0 1 0.2 0.2 {}
 L 4 80 -90 100 -90 {}
 B 5 97.5 -92.5 102.5 -87.5 {name=REF_INPUT dir=inout}
 T {REF_INPUT} 75 -96 0 1 0.2 0.2 {}

@@ -1,0 +1,93 @@
+* NELPAD short disables: EN low for 100 ns, 1 us and just longer than the EN filter, and a full disable during X's hold after an enable, into 150 pF with 5 kOhm and into 10 pF alone, at 0.4 V and VDD-0.4 V
+.include $ROOT/spice/nelpad.spice
+.param mode=0
+.param width=100n
+.param level=0
+.param heavy=1
+
+* EN LOWS
+* Modes 0 to 2 start enabled and settled (the operating point) and take EN low at 1 us;
+* mode 3 enables at 1 us after a long disable and takes EN low at 3.5 us, during X's hold.
+.param t_low={mode == 3 ? 3.5u : 1u}
+vdd vdd 0 {vdd}
+ibias vdd ibias 10u
+ven en_drive 0 pwl(0 {mode == 3 ? 0 : vdd} 1u {mode == 3 ? 0 : vdd} 1.02u {vdd} {t_low} {vdd} {t_low + 20n} 0 {t_low + width} 0 {t_low + width + 20n} {vdd})
+ren en_drive en 1k
+vsrc src 0 {level == 0 ? 0.4 : vdd - 0.4}
+rsrc src in 10k
+xdut in pad en ibias vdd 0 nelpad
+rload pad 0 {heavy == 1 ? 5k : 1e12}
+cload pad 0 {heavy == 1 ? 150p : 10p}
+
+.control
+save v(pad) v(xdut.active)
+
+* SHORTEST FULL DISABLE
+* A 6 us low at 0.4 V into the heavy load; ACTIVE falls once the filter has run out.
+alterparam mode = 0
+alterparam width = 6u
+reset
+tran 10n 8u
+meas tran t_off when v(xdut.active)=0.5*vdd fall=1
+let filter_us = (t_off - 1u) * 1e6
+print filter_us
+let just_longer = t_off - 1u + 0.3u
+set just_longer = "$&just_longer"
+destroy all
+
+* EXCURSION AND RETURN WITHIN 1 MV
+foreach load 1 0
+  foreach lv 0 2
+    foreach m 0 1 2 3
+      alterparam heavy = $load
+      alterparam level = $lv
+      alterparam mode = $m
+      if $m = 0
+        alterparam width = 100n
+      end
+      if $m = 1
+        alterparam width = 1u
+      end
+      if $m >= 2
+        alterparam width = $just_longer
+      end
+      reset
+      tran 5n 16u
+      let t_event = 1u
+      meas tran v_start find v(pad) at=$&t_event
+      meas tran v_final find v(pad) at=15.9u
+      meas tran v_peak max v(pad) from=$&t_event to=16u
+      meas tran v_dip min v(pad) from=$&t_event to=16u
+      if v_final >= v_start
+        let excursion_mv = (v_peak - v_final) * 1e3
+      else
+        let excursion_mv = (v_final - v_dip) * 1e3
+      end
+      if $m = 3
+        let t_back = 3.5u
+      else
+        let t_back = 1u
+      end
+      let t_back = t_back + $just_longer
+      if $m = 0
+        let t_back = 1.1u
+      end
+      if $m = 1
+        let t_back = 2u
+      end
+      let err = abs(v(pad) - v_final)
+      meas tran err_max max err from=$&t_back to=16u
+      if err_max > 1m
+        meas tran t_in when err=1m fall=last
+        let settle_1mv_us = (t_in - t_back) * 1e6
+      else
+        let settle_1mv_us = 0
+      end
+      echo "load $load level $lv mode $m"
+      print excursion_mv settle_1mv_us
+      destroy all
+    end
+  end
+end
+.endc
+.end

@@ -1,0 +1,56 @@
+# Enable, supply-good and release
+
+NELPAD is switched on by its EN pin and by the supply. The pin must be trustworthy as a reference from the moment it is enabled, so every mode change is judged by what PAD does on the way: PAD may pass its final value by at most 50 mV after an enable, a power-up, a short EN low or a supply dip, at every corner, into 150 pF with 5 kOhm and into 10 pF alone. This note describes how the buffer is released, and what changed from the first two builds. The signal path, its budgets and the reasons for it are in the README and the design review.
+
+## Cells
+
+| Cell | Ports | Role in the sequence |
+|---|---|---|
+| nelpad_supply_good | IBIAS VDD VSS GOOD | GOOD is low from VDD = 0 until VDD passes the need of the tallest stack, with about 50 mV of hysteresis; once low, it stays low for at least 5 us |
+| nelpad_bias | EN GOOD IBIAS ENB ACTIVE REF_* VDD VSS | EN filter, ACTIVE = filtered EN and GOOD, reference mirrors, release delay, ENB |
+| nelpad_followers | DRIVE_N DRIVE_P GATE_N GATE_P REF_FOLLOW_N REF_FOLLOW_P ENB VDD VSS | both followers, a series switch from each follower to its output gate, the gate pull-offs, and the drive-node pre-bias loops |
+| nelpad_parallel_path | (unchanged) | X held at X_REF and the input tail off while ENB is high and for a further 1.8 us |
+
+ACTIVE is the filtered enable. The input mux that follows the buffer's first build will take it as its enable, so that a short EN low opens no channel either.
+
+## Normal operation
+
+While the buffer is enabled, ENB is low. Each gate switch is closed, so each follower drives its output gate as before, and the pre-bias loops draw no current. The gate switches add a few hundred ohms in series with the followers' 3 kOhm output resistance, which moves the gate pole by less than 10% (`blk_followers` holds the follower gain at 2 MHz).
+
+## Release sequence
+
+1. EN rises with GOOD high, or GOOD rises with EN high. ACTIVE rises at once and every reference starts.
+2. For the release delay (about 1.8 us, 2 pF charged at 1 uA), ENB stays high. Both output gates are held at their off rails by the pull-offs, and the gate switches are open. Each follower runs into its own current source, and a replica of its output device (1/120 of the output device, on the follower's source) closes a loop onto the drive node with a 2 uA reference. The drive node settles where the follower's source would bias the output device at about 120 times 2 uA, near Iq, at every corner, because the replica and the follower are the same devices as the ones they stand for (follower drain at its rail, so its drain-induced barrier lowering is included).
+3. ENB falls. The gate switches close and the pre-bias loops open. Each output gate moves from its rail to its follower's source within a few nanoseconds, and both output devices start near Iq together, with the drive nodes free. The Miller capacitors then limit PAD's slew, so even 10 pF alone is moved only as fast as the loop follows.
+4. The parallel path holds X at X_REF for a further 1.8 us, with its input tail off, so that the main loop alone brings PAD to its target and the integrator then removes the last few tens of millivolts from the side it is on.
+
+The plan's first direction cut each follower by a switch in its drain instead. A cut drain floats to its follower's source, and when the switch closed it swung by up to 1.9 V and kicked each drive node by 0.13 to 0.55 V through the follower's Cgd, which threw PAD into 10 pF 140 to 210 mV past its value at fast (note on enable pre-bias). A switch between the follower's source and the output gate carries no such swing, because the follower's source already sits at the level the gate goes to.
+
+## Disabled state
+
+With ACTIVE low every reference current stops, both output gates are held at their off rails, and the gate switches are open, so PAD is high impedance. The drive nodes are not pulled to the rails any more: with the gate switches open, a follower that conducts has no path to its output gate. The supply current while disabled must not exceed the second build's 24 uA at fast, and PAD's leakage its 5.4 uA at fast.
+
+## Short EN lows
+
+A disabled PAD is high impedance, so any real disable lets the load discharge it (5 kOhm with 150 pF is 0.75 us). EN is therefore filtered in the bias cell. While EN is low, a current from IBIAS discharges a capacitor that EN high recharges at once, and a Schmitt trigger reads it. A low shorter than about 2 us (at least 1 us at fast) leaves ACTIVE high, so it changes nothing in the references, the followers, the output stage, the parallel path's hold or the mux. A longer low is a full disable, and the next enable is a full release. The filter's shortest full disable is stated per corner by the start-up bench. EN high acts at once, so enable is not delayed.
+
+## Supply-good
+
+The loop needs its tallest stack to have headroom before it is released, and a release on a supply that is still ramping winds up the integrator (design review S3). nelpad_supply_good compares VDD with a replica of that stack, biased from IBIAS at 1 to 2 uA. Budgets:
+
+- The rising threshold, plus three sigma of its spread, plus the hysteresis, sits under 1.62 V at every corner.
+- The buffer meets the function row at the falling threshold less three sigma, so every stack must work near 1.5 V at slow (headroom note).
+- GOOD is low while VDD ramps from 0 V, before any of the detector's own bias is up.
+- Once GOOD falls it stays low for at least 5 us, which is longer than the release delay plus X's hold at slow. A brown-out therefore always ends in a full release and never leaves the loop half reset.
+- The detector draws at most 2 uA from the supply, enabled or not.
+
+EN acts only while GOOD is high. With EN tied to VDD, the release waits for GOOD, so ramps from 1 us to 1 ms all end in the same release sequence.
+
+## Verification
+
+| Bench | What it shows |
+|---|---|
+| startup | after power-up and after a long disable, at 0.4 V, VDD/2 and VDD-0.4 V, into 150 pF with 5 kOhm and into 10 pF alone: settling within 5 mV (start-up row) and PAD's excursion past its final value (enable_excursion); EN lows of 100 ns, 1 us, just longer than the filter, and a disable during X's hold; the disabled supply and PAD currents |
+| supply_ramp | VDD ramped from 0 V in 1 us to 100 us (and 1 ms outside CI) with EN tied to VDD, and dips from 1.62 V to 1.3 V for 100 ns, 1 us and 10 us, at 0.4 V and VDD-0.4 V: excursion and settling within 1 mV |
+| blk_supply_good | rising and falling thresholds at every corner, their spread from a mismatch run, GOOD's hold time after a fall |
+| headroom | every device's vds - vdsat on the extracted cells at every corner, and the VDD sweep that sets the threshold |
