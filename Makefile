@@ -1,4 +1,4 @@
-CELLS := nelpad_bias nelpad_input_stage nelpad_parallel_path nelpad_followers nelpad_output_stage nelpad_pad_network
+CELLS := nelpad_bias nelpad_input_stage nelpad_parallel_path nelpad_followers nelpad_output_stage nelpad_pad_network nelpad_supply_good
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/nelpad.toml

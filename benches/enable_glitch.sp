@@ -1,4 +1,4 @@
-* NELPAD short disables: EN low for 100 ns, 1 us and just longer than the EN filter, and a full disable during X's hold after an enable, into 150 pF with 5 kOhm and into 10 pF alone, at 0.4 V and VDD-0.4 V
+* NELPAD short disables: EN low for 100 ns, 1 us, just longer than the EN filter and 5 ns longer than it, and a full disable during X's hold after an enable, into 150 pF with 5 kOhm and into 10 pF alone, at 0.4 V and VDD-0.4 V
 .include $ROOT/spice/nelpad.spice
 .param mode=0
 .param width=100n
@@ -6,8 +6,9 @@
 .param heavy=1
 
 * EN LOWS
-* Modes 0 to 2 start enabled and settled (the operating point) and take EN low at 1 us;
+* Modes 0 to 2 and 4 start enabled and settled (the operating point) and take EN low at 1 us;
 * mode 3 enables at 1 us after a long disable and takes EN low at 3.5 us, during X's hold.
+* Mode 4 ends the low 5 ns after the filter has run out, so that ACTIVE gives only a runt pulse.
 .param t_low={mode == 3 ? 3.5u : 1u}
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
@@ -33,12 +34,14 @@ let filter_us = (t_off - 1u) * 1e6
 print filter_us
 let just_longer = t_off - 1u + 0.3u
 set just_longer = "$&just_longer"
+let runt = t_off - 1u + 5n
+set runt = "$&runt"
 destroy all
 
 * EXCURSION AND RETURN WITHIN 1 MV
 foreach load 1 0
   foreach lv 0 2
-    foreach m 0 1 2 3
+    foreach m 0 1 2 3 4
       alterparam heavy = $load
       alterparam level = $lv
       alterparam mode = $m
@@ -48,8 +51,14 @@ foreach load 1 0
       if $m = 1
         alterparam width = 1u
       end
-      if $m >= 2
+      if $m = 2
         alterparam width = $just_longer
+      end
+      if $m = 3
+        alterparam width = $just_longer
+      end
+      if $m = 4
+        alterparam width = $runt
       end
       reset
       tran 5n 16u
@@ -74,6 +83,9 @@ foreach load 1 0
       end
       if $m = 1
         let t_back = 2u
+      end
+      if $m = 4
+        let t_back = 1u + $runt
       end
       let err = abs(v(pad) - v_final)
       meas tran err_max max err from=$&t_back to=16u

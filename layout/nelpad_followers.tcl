@@ -75,8 +75,9 @@ proc half_width {l nf} {
 
 # stripe k runs on metal 1 from its diffusion to the bus of its net
 proc to_bus {inst k net} {
-    global bus
+    global bus reach
     set x [stripe_x $inst $k]
+    lappend reach($net) $x
     lassign [diff_edges $inst] low high
     set middle [expr {($low + $high) / 2.0}]
     set target $bus($net)
@@ -105,9 +106,10 @@ proc gate_bar {inst} {
 }
 
 proc gate_to_bus {inst net} {
-    global bus
+    global bus reach
     lassign [gate_bar $inst] first last low high
     set x [device_center $inst]
+    lappend reach($net) $x
     set y [expr {($low + $high) / 2.0}]
     set target $bus($net)
     via1 $x $y
@@ -144,23 +146,45 @@ proc ring {layer x0 y0 x1 y1} {
 
 # BUS CHANNEL
 # Buses on metal 2, upper row above ENL and lower row below it. Nets used by both rows
-# have a bus on each side, joined by metal 3 at the left end.
-set pitch 0.8
-set upper {ENL NBIAS ENB VSS VDD REF_FOLLOW_N REF_FOLLOW_P DRIVE_P GATE_P}
-set lower {ENL NBIAS_LOW ENB_LOW VSS_LOW VDD_LOW DRIVE_N GATE_N}
-for {set k 0} {$k < [llength $upper]} {incr k} {
-    set bus([lindex $upper $k]) [expr {$k * $pitch}]
+# have a bus on each side, joined by metal 3 at the left end. Each bus runs only as far
+# as its last connection, so the two short series nets of each row share one track.
+# The follower source and output gate buses carry the signal and lie wide next to their rows.
+set upper {ENL NBIAS ENB VSS VDD REF_FOLLOW_N REF_FOLLOW_P DRIVE_N DRIVE_P SERIES FS_P GATE_P}
+set lower {ENL NBIAS_LOW ENB_LOW VSS_LOW VDD_LOW DRIVE_P_LOW DRIVE_N_LOW SERIES_LOW FS_N GATE_N}
+foreach net {FS_P GATE_P FS_N GATE_N} {
+    set bus_width($net) 0.8
 }
-for {set k 1} {$k < [llength $lower]} {incr k} {
-    set bus([lindex $lower $k]) [expr {-$k * $pitch}]
+
+proc width {net} {
+    global bus_width
+    if {[info exists bus_width($net)]} {
+        return $bus_width($net)
+    }
+    return 0.4
 }
-set bus_left -6.5
-set upper_right 25.0
-set lower_right 28.2
+
+# tracks 0.4 um apart from ENL outwards; returns the outer edge
+proc stack {nets sign} {
+    global bus
+    set y 0.0
+    set bus([lindex $nets 0]) $y
+    foreach previous [lrange $nets 0 end-1] net [lrange $nets 1 end] {
+        set y [expr {$y + $sign * ([width $previous] / 2.0 + 0.4 + [width $net] / 2.0)}]
+        set bus($net) $y
+    }
+    return [expr {$y + $sign * [width $net] / 2.0}]
+}
+
+set upper_edge [stack $upper 1]
+set lower_edge [stack $lower -1]
+foreach {net track} {REP_P_S SERIES SRC_N_S SERIES SINK_P_S SERIES_LOW REP_N_S SERIES_LOW} {
+    set bus($net) $bus($track)
+}
 
 # UPPER ROW
-# PMOS follower in its own n-well, then the VDD well with the pull-offs and both mirrors.
-set upper_diff 8.4
+# PMOS follower in its own n-well, then the VDD well with the gate switch, the pull-off,
+# the mirrors and the pre-bias devices.
+set upper_diff [expr {$upper_edge + 1.8}]
 proc upper_y {w} {
     global upper_diff
     return [expr {$upper_diff + $w / 2.0 + 0.18}]
@@ -180,71 +204,80 @@ proc place_row {row_y x devices} {
 # The VDD well starts 1.32 um from the follower's n-well (nwell.2a asks 1.27).
 device M1 pfet_01v8_lvt 10 0.35 4 0 [upper_y 10] 1
 set well_left 3.7
+
+# M23 copies M8, and its current is what the NMOS replica M21 balances during the pre-bias,
+# so it sits beside M8 with the same orientation (source on the left) to match it.
 set well_right [place_row upper_y [expr {$well_left + 0.6}] {
-    M11 pfet_01v8 1 0.5 1
+    M15 pfet_01v8_lvt 10 0.35 4
     M12 pfet_01v8 2 0.15 1
     M9 pfet_01v8 1 0.15 1
     M3 pfet_01v8 4 1 1
     M2 pfet_01v8 4 1 5
-    M8 pfet_01v8 4 1 1
+    M17 pfet_01v8_lvt 4 0.5 1
+    M18 pfet_01v8 1 0.15 1
     M7 pfet_01v8 4 1 1
+    M8 pfet_01v8 4 1 1
+    M23 pfet_01v8 4 1 1
+    M24 pfet_01v8 1 0.15 1
 }]
 set well_bottom [expr {$upper_diff - 0.6}]
-ring nwell $well_left $well_bottom $well_right [expr {$upper_diff + 5.2}]
+ring nwell $well_left $well_bottom $well_right [expr {$upper_diff + 11.2}]
 
 # LOWER ROW
 # NMOS follower in a p-well inside deep n-well, then the substrate devices in their own tap ring.
-set lower_diff -6.4
+set lower_diff [expr {$lower_edge - 1.4}]
 proc lower_y {w} {
     global lower_diff
     return [expr {$lower_diff - $w / 2.0 - 0.155}]
 }
 
 # The deep n-well's own n-well ring stays 1.3 um clear of the follower's p-tap ring.
-set follower_n_y -13.7
+set follower_n_y [expr {$lower_diff - 7.3}]
 device M4 nfet_01v8_lvt 10 0.5 4 0 $follower_n_y 1
 ring dnwell -4.6 [expr {$follower_n_y - 8.05}] 4.6 [expr {$follower_n_y + 8.05}]
 
 set tap_left 6.7
+
+# M19 copies M6 for the PMOS replica M17 in the same way, beside M6 and oriented like it.
 set tap_right [place_row lower_y [expr {$tap_left + 0.6}] {
+    M16 nfet_01v8 5 0.15 1
     M14 nfet_01v8 1 0.15 1
-    M13 nfet_01v8 1 0.5 1
     M10 nfet_01v8 0.5 0.15 1
     M6 nfet_01v8 2 2 1
+    M19 nfet_01v8 2 2 1
+    M20 nfet_01v8 1 0.15 1
     M5 nfet_01v8 2 2 5
+    M21 nfet_01v8_lvt 1 0.5 1
+    M22 nfet_01v8 1 0.15 1
 }]
 set tap_top [expr {$lower_diff + 0.6}]
-ring ptap $tap_left -9.6 $tap_right $tap_top
+ring ptap $tap_left [expr {$lower_diff - 6.2}] $tap_right $tap_top
 
 # CELL GUARD RING
-ring ptap -7.4 -23.6 30.0 21.2
+set cell_right [expr {max($well_right + 2.0, $tap_right + 1.3)}]
+ring ptap -7.4 [expr {$lower_diff - 17.2}] $cell_right [expr {$upper_diff + 12.8}]
 
-# BUSES
-foreach net $upper {
-    rect m2 $bus_left [expr {$bus($net) - 0.2}] $upper_right [expr {$bus($net) + 0.2}]
-}
-foreach net [lrange $lower 1 end] {
-    rect m2 $bus_left [expr {$bus($net) - 0.2}] $lower_right [expr {$bus($net) + 0.2}]
-}
-
+# BUS JOINS
 set x -5.6
-foreach net {VDD VSS ENB NBIAS} {
+foreach net {VDD VSS ENB NBIAS DRIVE_P DRIVE_N} {
     rect m3 [expr {$x - 0.2}] [expr {$bus(${net}_LOW) - 0.165}] [expr {$x + 0.2}] [expr {$bus($net) + 0.165}]
     via2 $x $bus($net)
     via2 $x $bus(${net}_LOW)
+    lappend reach($net) $x
+    lappend reach(${net}_LOW) $x
     set x [expr {$x + 0.8}]
 }
 
 # substrate ring to VSS
 rect m1 -7.5 [expr {$bus(VSS) - 0.15}] -6.3 [expr {$bus(VSS) + 0.15}]
-rect m2 -7.5 [expr {$bus(VSS) - 0.2}] $bus_left [expr {$bus(VSS) + 0.2}]
 mcon -7.4 $bus(VSS)
 via1 -6.7 $bus(VSS)
+lappend reach(VSS) -7.2
 
 # UPPER ROW WIRING
 set ring_p [expr {[upper_y 10] - 5.655}]
 foreach k {0 2 4} {
-    to_bus M1 $k GATE_P
+    to_bus M1 $k FS_P
     tap M1 $k $ring_p
 }
 foreach k {1 3} {
@@ -252,10 +285,18 @@ foreach k {1 3} {
 }
 gate_to_bus M1 DRIVE_P
 
+foreach k {0 2 4} {
+    to_bus M15 $k FS_P
+}
+foreach k {1 3} {
+    to_bus M15 $k GATE_P
+}
+gate_to_bus M15 ENB
+
 foreach {inst drain gate} {
-    M11 DRIVE_P ENL
     M12 GATE_P ENL
     M9 ENL ENB
+    M18 REP_P_S ENL
     M7 NBIAS REF_FOLLOW_N
 } {
     to_bus $inst 0 VDD
@@ -274,27 +315,43 @@ foreach k {0 2 4} {
     tap M2 $k $well_bottom
 }
 foreach k {1 3 5} {
-    to_bus M2 $k GATE_P
+    to_bus M2 $k FS_P
 }
 gate_to_bus M2 REF_FOLLOW_P
+
+# pre-bias replica and its source switch
+to_bus M17 0 REP_P_S
+to_bus M17 1 DRIVE_P
+gate_to_bus M17 FS_P
+
+to_bus M23 0 SRC_N_S
+to_bus M23 1 DRIVE_N
+gate_to_bus M23 REF_FOLLOW_N
+to_bus M24 0 SRC_N_S
+to_bus M24 1 VDD
+tap M24 1 $well_bottom
+gate_to_bus M24 ENL
 
 # LOWER ROW WIRING
 # The follower's sources strap its p-tap ring, and its drains (VDD) strap the deep n-well ring.
 set ring_n [expr {$follower_n_y + 5.63}]
 set ring_deep [expr {$follower_n_y + 8.08}]
 foreach k {0 2 4} {
-    to_bus M4 $k GATE_N
+    to_bus M4 $k FS_N
     tap M4 $k $ring_n
 }
 foreach k {1 3} {
     to_bus M4 $k VDD_LOW
     tap M4 $k $ring_deep
 }
-gate_to_bus M4 DRIVE_N
+gate_to_bus M4 DRIVE_N_LOW
+
+to_bus M16 0 FS_N
+to_bus M16 1 GATE_N
+gate_to_bus M16 ENL
 
 foreach {inst drain gate} {
     M14 GATE_N ENB_LOW
-    M13 DRIVE_N ENB_LOW
     M10 ENL ENB_LOW
 } {
     to_bus $inst 0 VSS_LOW
@@ -311,15 +368,41 @@ foreach k {0 2 4} {
     tap M5 $k $tap_top
 }
 foreach k {1 3 5} {
-    to_bus M5 $k GATE_N
+    to_bus M5 $k FS_N
 }
 gate_to_bus M5 NBIAS_LOW
+
+to_bus M19 0 SINK_P_S
+to_bus M19 1 DRIVE_P_LOW
+gate_to_bus M19 NBIAS_LOW
+to_bus M20 0 SINK_P_S
+to_bus M20 1 VSS_LOW
+tap M20 1 $tap_top
+gate_to_bus M20 ENB_LOW
+
+to_bus M21 0 REP_N_S
+to_bus M21 1 DRIVE_N_LOW
+gate_to_bus M21 FS_N
+to_bus M22 0 REP_N_S
+to_bus M22 1 VSS_LOW
+tap M22 1 $tap_top
+gate_to_bus M22 ENB_LOW
+
+# BUSES
+foreach net [array names reach] {
+    set y $bus($net)
+    set half [expr {[width $net] / 2.0}]
+    set reach($net) [lsort -real $reach($net)]
+    rect m2 [expr {[lindex $reach($net) 0] - 0.3}] [expr {$y - $half}] \
+        [expr {[lindex $reach($net) end] + 0.3}] [expr {$y + $half}]
+}
 
 # PORTS
 set number 1
 foreach net {DRIVE_N DRIVE_P GATE_N GATE_P REF_FOLLOW_N REF_FOLLOW_P ENB VDD VSS} {
+    set x [expr {[lindex $reach($net) 0] - 0.2}]
     set y $bus($net)
-    box values [um -4.0] [um [expr {$y - 0.1}]] [um -3.8] [um [expr {$y + 0.1}]]
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $net FreeSans 0.2um 0 0 0 c m2
     port make $number
     incr number

@@ -1,5 +1,9 @@
 * nelpad_followers: gain into the output gates at 2 MHz, and the pull-offs while disabled
 
+* More source-stepping steps: on the extracted cell at fast the operating point otherwise
+* falls back to a transient one and the AC gain reads a floating node.
+.option itl6=200
+
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
 vsup vdd vdd_cell 0
@@ -80,6 +84,8 @@ echo "pole_n_mhz = $&pole"
 * DISABLED
 * References stopped and drive nodes open, as in the buffer with EN low. PAD is
 * driven through 100 Ohm to mid-supply, to each rail and to 0.5 V past each rail.
+* The gate switches are open, so only the pull-offs hold the gates; the drive nodes
+* are left where the replica loops put them, and the follower wells (FS_P, FS_N) float.
 alter venb dc = $high
 alter ifolln dc = 0
 alter ifollp dc = 0
@@ -88,8 +94,8 @@ alter rdrp = 1e12
 alter rpad = 100
 set gate_p_off = 0
 set gate_n_off = 0
-set drive_p_off = 0
-set drive_n_off = 0
+set well_low = 0
+set well_high = 0
 set off_supply = 0
 foreach level -0.5 0 $middle $high $top
   alter vpad dc = $level
@@ -102,13 +108,13 @@ foreach level -0.5 0 $middle $high $top
   if distance > $gate_n_off
     set gate_n_off = "$&distance"
   end
-  let distance = (v(vdd) - v(drive_p)) * 1000
-  if distance > $drive_p_off
-    set drive_p_off = "$&distance"
+  let distance = -min(v(x1.fs_p), v(x1.fs_n)) * 1000
+  if distance > $well_low
+    set well_low = "$&distance"
   end
-  let distance = abs(v(drive_n)) * 1000
-  if distance > $drive_n_off
-    set drive_n_off = "$&distance"
+  let distance = (max(v(x1.fs_p), v(x1.fs_n)) - v(vdd)) * 1000
+  if distance > $well_high
+    set well_high = "$&distance"
   end
   let current = abs(i(vsup)) * 1e9
   if current > $off_supply
@@ -117,8 +123,8 @@ foreach level -0.5 0 $middle $high $top
 end
 echo "gate_p_off_mv = $gate_p_off"
 echo "gate_n_off_mv = $gate_n_off"
-echo "drive_p_off_mv = $drive_p_off"
-echo "drive_n_off_mv = $drive_n_off"
+echo "well_below_vss_mv = $well_low"
+echo "well_above_vdd_mv = $well_high"
 echo "off_supply_na = $off_supply"
 .endc
 .end

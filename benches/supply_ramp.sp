@@ -1,0 +1,72 @@
+* NELPAD supply ramps and dips: VDD from 0 V in 1 us, 11 us and 100 us with EN tied to VDD, and dips from 1.62 V to 1.3 V for 100 ns, 1 us and 10 us, into 150 pF with 5 kOhm, at 0.4 V and VDD-0.4 V
+.include $ROOT/spice/nelpad.spice
+.param ramp=1u
+.param dip=0
+.param level=0
+.param top={dip > 0 ? 1.62 : vdd}
+
+* SUPPLY
+* A ramp starts at 1 us; a dip starts at 2 us from 1.62 V, settled, with 50 ns edges.
+vdd vdd 0 pwl(0 {dip > 0 ? top : 0} 1u {dip > 0 ? top : 0} {1u + ramp} {top} 2u {top} 2.05u {dip > 0 ? 1.3 : top} {2.05u + dip} {dip > 0 ? 1.3 : top} {2.1u + dip} {top})
+ibias vdd ibias 10u
+ren vdd en 1k
+vsrc src 0 {level == 0 ? 0.4 : top - 0.4}
+rsrc src in 10k
+xdut in pad en ibias vdd 0 nelpad
+rload pad 0 5k
+cload pad 0 150p
+
+.control
+save v(pad)
+set ramps = ( 1u 11u 100u )
+set dips = ( 100n 1u 10u )
+
+* RAMPS FROM 0 V
+foreach rise $ramps
+  foreach lv 0 1
+    alterparam dip = 0
+    alterparam ramp = $rise
+    alterparam level = $lv
+    reset
+    let t_end = 1u + $rise
+    let t_stop = t_end + 20u
+    tran 10n $&t_stop
+    meas tran v_final find v(pad) at=$&t_stop
+    meas tran v_peak max v(pad) from=1u to=$&t_stop
+    let excursion_mv = (v_peak - v_final) * 1e3
+    let err = abs(v(pad) - v_final)
+    meas tran t_in when err=1m fall=last
+    let settle_1mv_us = (t_in - t_end) * 1e6
+    echo "ramp $rise level $lv"
+    print excursion_mv settle_1mv_us
+    destroy all
+  end
+end
+
+* DIPS TO 1.3 V
+foreach width $dips
+  foreach lv 0 1
+    alterparam dip = $width
+    alterparam level = $lv
+    reset
+    let t_end = 2.1u + $width
+    let t_stop = t_end + 20u
+    tran 10n $&t_stop
+    meas tran v_final find v(pad) at=$&t_stop
+    meas tran v_peak max v(pad) from=2u to=$&t_stop
+    let excursion_mv = (v_peak - v_final) * 1e3
+    let err = abs(v(pad) - v_final)
+    meas tran err_max max err from=2u to=$&t_stop
+    if err_max > 1m
+      meas tran t_in when err=1m fall=last
+      let settle_1mv_us = (t_in - t_end) * 1e6
+    else
+      let settle_1mv_us = 0
+    end
+    echo "dip $width level $lv"
+    print excursion_mv settle_1mv_us
+    destroy all
+  end
+end
+.endc
+.end

@@ -15,7 +15,7 @@ ACTIVE is the filtered enable. The input mux that follows the buffer's first bui
 
 ## Normal operation
 
-While the buffer is enabled, ENB is low. Each gate switch is closed, so each follower drives its output gate as before, and the pre-bias loops draw no current. The gate switches add a few hundred ohms in series with the followers' 3 kOhm output resistance, which moves the gate pole by less than 10% (`blk_followers` holds the follower gain at 2 MHz).
+While the buffer is enabled, ENB is low. Each gate switch is closed, so each follower drives its output gate as before, and the pre-bias loops draw no current. The gate switches add their resistance and junction capacitance to the gate nodes. The PMOS gate pole falls from 30 to 25 MHz at fast and from 43 to 34 MHz at slow (`signoff sim signoff/nelpad.toml blk_followers --schematic`, pole_p_mhz), against a bound of 10 fu, and the stability and peaking rows judge what that costs.
 
 ## Release sequence
 

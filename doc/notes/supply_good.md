@@ -1,0 +1,56 @@
+# Supply-good detector
+
+nelpad_supply_good (ports IBIAS, VDD, VSS, GOOD) compares VDD with the source-gate voltage of a long PMOS whose gate sits at VSS. The PMOS (two strings of two 0.42/8 devices) pulls the node SENSE up against a sink mirrored from the IBIAS diode, so SENSE flips when the PMOS's saturation current at Vsg = VDD reaches the sink current. While VDD is below the threshold, a fifth leg of the sink is switched on, which gives the hysteresis. ABOVE, the buffered comparator output, releases a hold timer. A 0.54 pF MIM capacitor from TIMER to VDD is discharged by about 0.1 uA, and a Schmitt trigger on TIMER drives GOOD through two inverters.
+
+We did not copy the input stage's M10 and M41 stack. Its need moves from 1.38 V at tt to 1.52 V at slow, and a replica would carry that spread into the threshold. The budget below allows a rising threshold of only about 1.42 V to 1.55 V at each corner. A PMOS at this current density has a nearly constant Vsg, because its threshold voltage falls from slow to fast while its overdrive rises. The sink is narrow and shorter than the IBIAS diode, so its current rises by about a third from slow to fast and lifts the fast threshold a little more. Both reasons are written beside the devices in `xschem/nelpad_supply_good.sch`.
+
+## Normal operation
+
+- Power-up. TIMER follows VDD through its capacitor, so the Schmitt trigger reads "not ready" from VDD = 0. The timer sink is cut while ABOVE is low, so the reset PMOS holds TIMER at VDD even in weak inversion. Once VDD passes the rising threshold, TIMER is discharged and GOOD rises 6 to 8 us later.
+- Brown-out. Below the falling threshold, ABOVE falls within tens of nanoseconds, and a 4 um reset PMOS pulls TIMER back to VDD. GOOD falls only when the Schmitt trigger sees TIMER near VDD. Every GOOD low is therefore followed by a full hold, and a partial reset cannot give a short low.
+- Defaults. Small MIM capacitors hold READY at VSS and GOOD_B at VDD while the supply ramps, before the inverters have any gain.
+
+## Thresholds
+
+Nominal figures come from `signoff sim signoff/nelpad.toml blk_supply_good --corner tt,slow,fast -j 3 --out build/supply_good`. Sigma and the worst samples come from `signoff sim signoff/nelpad.toml blk_supply_good --corner tt,slow,fast --samples 50 --seed 1 -j 6 --schematic --out build/supply_good_mc` (50 samples at each corner, seeds 10001 to 10050). The bench ramps VDD from 0 to its corner value over 200 us and back. The rising threshold is read where ABOVE rises, and the falling threshold where GOOD falls.
+
+| Corner | Rising (V) | Sigma (mV) | Highest sample (V) | Falling (V) | Sigma (mV) | Lowest sample (V) | Hysteresis (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.487 | 14.0 | 1.518 | 1.438 | 15.0 | 1.405 | 49.8 (44.8 to 56.5) |
+| slow | 1.499 | 14.2 | 1.529 | 1.455 | 15.4 | 1.422 | 43.8 (39.1 to 51.3) |
+| fast | 1.470 | 14.0 | 1.500 | 1.414 | 14.9 | 1.383 | 55.7 (50.7 to 62.1) |
+
+Sample 10009 gives the highest thresholds and sample 10013 the lowest at every corner, so the spread comes from the same devices everywhere.
+
+## Budget
+
+The rising threshold plus three sigma plus the hysteresis must stay under 1.62 V, and the falling threshold less three sigma must stay above 1.35 V. Both hold at every corner.
+
+| Corner | Rising + 3 sigma + hysteresis (V) | Margin to 1.62 V (mV) | Falling - 3 sigma (V) | Margin to 1.35 V (mV) |
+|---|---|---|---|---|
+| tt | 1.579 | 41 | 1.392 | 42 |
+| slow | 1.586 | 34 | 1.409 | 59 |
+| fast | 1.567 | 53 | 1.369 | 19 |
+
+Across the samples the highest rising threshold plus its own hysteresis is 1.572 V (slow), and the lowest falling threshold is 1.383 V (fast). The tightest margin is the falling threshold at fast. At slow the falling threshold is 45 to 65 mV below the 1.50 V to 1.52 V where M10 and M41 leave saturation, but the function row holds down to 1.34 V there (headroom note).
+
+## Hold, glitch and current
+
+The bench dips VDD from its corner value to 1.3 V for 1 us, 100 ns and 10 us (20 ns edges). The hold is measured from VDD rising back through the rising threshold to GOOD rising. The power-up holds come from a 1 us ramp and from the 200 us ramp. Ranges in parentheses are over the 50 samples.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Hold after the 1 us dip (us) | 7.34 (7.06 to 7.65) | 7.84 (7.51 to 8.21) | 8.35 (7.81 to 9.04) |
+| Hold after the 100 ns dip (us) | 7.31 | 7.84 | 8.31 |
+| Hold after the 10 us dip (us) | 7.34 | 7.84 | 8.35 |
+| Hold at power-up, 1 us ramp (us) | 7.34 | 7.87 | 8.33 |
+| Hold at power-up, 200 us ramp (us) | 6.54 (6.25 to 6.84) | 7.60 (7.27 to 7.97) | 6.03 (5.68 to 6.47) |
+| Highest GOOD before the threshold, 1 us ramp (mV) | 13.9 | 18.0 | 20.1 (at most 28.6) |
+| Supply current, GOOD high (uA) | 0.53 | 0.45 | 0.75 (at most 0.82) |
+| Supply current at 1.3 V (uA) | 0.27 | 0.19 | 0.40 |
+
+The shortest hold is 5.68 us, on the slow ramp at fast, where TIMER starts from the threshold rather than from the full supply. Every dip, including the 100 ns one, ends in a full hold. The cell draws at most 0.82 uA, which is under its 2 uA share of the disabled supply current.
+
+## Effect on start-up
+
+GOOD now rises 7.3 to 8.4 us after VDD passes the threshold, and the release delay and X's hold follow. In the start-up bench the 1 us ramp crosses the threshold about 0.8 us after it starts, so the release begins about 8 to 9 us after the ramp starts. The start-up row allows 10 us from the start of the ramp to settling within 5 mV. The whole buffer was not simulated with this cell, but with a hold of at least 5 us that row is expected to fail after power-up. The shortest sample hold is 5.68 us, so a smaller timer capacitor would gain at most about 10 %.
