@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 VENV := build/venv
 VENV_PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist layout venv pictures check test signoff pending blocks headroom mismatch crossings model-map datasheet clean
+.PHONY: all netlist layout venv pictures check test signoff pending blocks headroom mismatch crossings supply-ramp-long model-map datasheet clean
 
 # The function bench simulates the drawn cells from their layouts, so both the netlists and the layouts come first.
 all: netlist layout
@@ -78,6 +78,10 @@ signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: venv netlist layout pending test signoff
+
+# The 1 ms supply ramp outside CI, at every corner.
+supply-ramp-long: netlist layout venv
+	PATH=$(VENV_PATH) signoff sim $(CONFIG) supply_ramp_long --corner tt,slow,fast -j 3 --out build/supply-ramp-long
 
 # Mismatch outside CI: offset, X against the rails, Iq and power, from the schematics.
 mismatch: netlist

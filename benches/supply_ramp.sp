@@ -3,7 +3,8 @@
 .param ramp=1u
 .param dip=0
 .param level=0
-.param top={dip > 0 ? 1.62 : vdd}
+.param nominal={vdd}
+.param top={dip > 0 ? 1.62 : nominal}
 
 * SUPPLY
 * A ramp starts at 1 us; a dip starts at 2 us from 1.62 V, settled, with 50 ns edges.
@@ -29,7 +30,7 @@ foreach rise $ramps
     alterparam level = $lv
     reset
     let t_end = 1u + $rise
-    let t_stop = t_end + 20u
+    let t_stop = t_end + 25u
     tran 10n $&t_stop
     meas tran v_final find v(pad) at=$&t_stop
     meas tran v_peak max v(pad) from=1u to=$&t_stop
@@ -50,7 +51,7 @@ foreach width $dips
     alterparam level = $lv
     reset
     let t_end = 2.1u + $width
-    let t_stop = t_end + 20u
+    let t_stop = t_end + 25u
     tran 10n $&t_stop
     meas tran v_final find v(pad) at=$&t_stop
     meas tran v_peak max v(pad) from=2u to=$&t_stop

@@ -28,7 +28,7 @@ C {lab_pin.sym} 20 230 0 1 {name=l5 sig_type=std_logic lab=TAIL_P}
 C {lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=REF_PARALLEL}
 C {lab_pin.sym} 20 170 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 200 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {input tail, 2 uA, sets the slew of X. Above the switch point at slow it keeps only about 15 mV above saturation, since TAIL_P must rise to hand the tail over; the switch then steers the current and the pair it feeds is off, so the lost output resistance costs nothing. TAIL_P is held there by the switch reference, so below 1.60 V at slow with IN at VDD-0.4 V the device leaves saturation and the tail handed to the NMOS pair falls (27% of it left at 1.50 V)} 60 190 0 0 0.2 0.2 {}
+T {input tail, 2 uA, sets the slew of X. Once the switch has the tail, TAIL_P is held one VSG of M17 above SWITCH_REF, which is referred to VSS, so the room of this device shrinks one for one with VDD. Its saturation voltage is set by M1, so the room is bought at SWITCH_REF (M12): 164 mV above saturation at slow and 1.62 V, in saturation down to 1.45 V} 60 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M3 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l9 sig_type=std_logic lab=BIAS_N}
 C {lab_pin.sym} -20 400 0 0 {name=l10 sig_type=std_logic lab=REF_PARALLEL}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 20 1170 0 1 {name=l25 sig_type=std_logic lab=CASC_P}
 C {lab_pin.sym} -20 1200 0 0 {name=l26 sig_type=std_logic lab=BIAS_N}
 C {lab_pin.sym} 20 1230 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1200 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {0.25 uA} 60 1190 0 0 0.2 0.2 {}
+T {0.25 uA. Left as drawn: its room is CASC_P less its own saturation voltage, and CASC_P is set by M8 for the fold sources. A lower saturation voltage at the same current needs a larger W/L than the 1:1 copy of M4, which would change the BIAS_N line} 60 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M8 W=0.5 L=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1430 0 1 {name=l29 sig_type=std_logic lab=CASC_P}
 C {lab_pin.sym} -20 1400 0 0 {name=l30 sig_type=std_logic lab=CASC_P}
@@ -83,12 +83,12 @@ C {lab_pin.sym} -20 2000 0 0 {name=l42 sig_type=std_logic lab=REF_PARALLEL}
 C {lab_pin.sym} 20 1970 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 2000 0 1 {name=l44 sig_type=std_logic lab=VDD}
 T {0.25 uA} 60 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=M12 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2200 0 0 {name=M12 W=4 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2170 0 1 {name=l45 sig_type=std_logic lab=SWITCH_REF}
 C {lab_pin.sym} -20 2200 0 0 {name=l46 sig_type=std_logic lab=SWITCH_REF}
 C {lab_pin.sym} 20 2230 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 2200 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {switch point 0.59 V, 0.66 V at slow} 60 2190 0 0 0.2 0.2 {}
+T {lvt, sets SWITCH_REF at 0.42 V (0.49 V at slow). The regular 2/4 diode gave 0.65 V at slow and left M2 15 mV above saturation at 1.62 V. The NMOS pair takes half the tail at IN = 0.57 V (0.62 V at slow), where M19 keeps 80 mV. A wider 6/2 device gave M2 more room but left M19 only 16 mV at IN = 0.4 V at slow} 60 2190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=M13 W=40 L=1 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2430 0 1 {name=l49 sig_type=std_logic lab=X_REF}
 C {lab_pin.sym} -20 2400 0 0 {name=l50 sig_type=std_logic lab=REF_PARALLEL}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 720 770 0 1 {name=l75 sig_type=std_logic lab=TAIL_N}
 C {lab_pin.sym} 680 800 0 0 {name=l76 sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 720 830 0 1 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 800 0 1 {name=l78 sig_type=std_logic lab=VSS}
-T {0.75 of the tail, evens the gm of both pairs, long so it holds over common mode} 760 790 0 0 0.2 0.2 {}
+T {0.75 of the tail, evens the gm of both pairs, long so it holds over common mode. At IN = 0.4 V it keeps 24 mV at slow, where the switch passes 1.4% of the tail, and 47 mV at tt} 760 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1000 0 0 {name=M20 W=15 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 970 0 1 {name=l79 sig_type=std_logic lab=TOP_R}
 C {lab_pin.sym} 680 1000 0 0 {name=l80 sig_type=std_logic lab=IN}
@@ -170,7 +170,7 @@ C {lab_pin.sym} 1420 630 0 1 {name=l99 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1380 600 0 0 {name=l100 sig_type=std_logic lab=CASC_P}
 C {lab_pin.sym} 1420 570 0 1 {name=l101 sig_type=std_logic lab=TOP_R}
 C {lab_pin.sym} 1420 600 0 1 {name=l102 sig_type=std_logic lab=VDD}
-T {small, keeps TOP_R fast} 1460 590 0 0 0.2 0.2 {}
+T {small, keeps TOP_R fast. Left as drawn: its room is TOP_R less X, and TOP_R sits one VSG of this device above CASC_P. A longer device would raise TOP_R and take the same room from M23, which loses 50 mV at 1.43 V at slow, and M24 must stay its twin} 1460 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 800 0 0 {name=M26 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 770 0 1 {name=l103 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1380 800 0 0 {name=l104 sig_type=std_logic lab=CASC_N}
@@ -332,12 +332,12 @@ C {lab_pin.sym} 3480 200 0 0 {name=l_m41_1 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 3520 230 0 1 {name=l_m41_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3520 200 0 1 {name=l_m41_3 sig_type=std_logic lab=VSS}
 T {local inverter for the hold devices} 3560 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 400 0 0 {name=M42 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 400 0 0 {name=M42 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3520 370 0 1 {name=l_m42_0 sig_type=std_logic lab=X}
 C {lab_pin.sym} 3480 400 0 0 {name=l_m42_1 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 3520 430 0 1 {name=l_m42_2 sig_type=std_logic lab=X_REF}
 C {lab_pin.sym} 3520 400 0 1 {name=l_m42_3 sig_type=std_logic lab=VSS}
-T {holds X at X_REF while disabled and for the hold time after enable, wide so that the integrator current drops little across it} 3560 390 0 0 0.2 0.2 {}
+T {holds X at X_REF while disabled and for the hold time after enable, with M56; lvt, since X_REF sits 1 V above the body and a regular device passed only nA at slow} 3560 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 600 0 0 {name=M43 W=0.42 L=19 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 630 0 1 {name=l_m43_0 sig_type=std_logic lab=X_REF}
 C {lab_pin.sym} 3480 600 0 0 {name=l_m43_1 sig_type=std_logic lab=ENL}
@@ -410,3 +410,24 @@ T {HOLD TIMER} 4600 -200 0 0 0.4 0.4 {}
 C {devices/capa.sym} 4400 1000 0 0 {name=C38 m=1 value=2f}
 C {lab_pin.sym} 4400 970 0 0 {name=l_c38_a sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 4400 1030 0 0 {name=l_c38_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 1200 0 0 {name=M54 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 1230 0 1 {name=l_M54_D sig_type=std_logic lab=HOLD_B}
+C {lab_pin.sym} 4580 1200 0 0 {name=l_M54_G sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 4620 1170 0 1 {name=l_M54_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4620 1200 0 1 {name=l_M54_B sig_type=std_logic lab=VDD}
+T {hold inverter for the PMOS side of the X switch} 4690 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 1400 0 0 {name=M55 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 1370 0 1 {name=l_M55_D sig_type=std_logic lab=HOLD_B}
+C {lab_pin.sym} 4580 1400 0 0 {name=l_M55_G sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 4620 1430 0 1 {name=l_M55_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4620 1400 0 1 {name=l_M55_B sig_type=std_logic lab=VSS}
+T {hold inverter} 4690 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 1200 0 0 {name=M56 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3520 1230 0 1 {name=l_M56_D sig_type=std_logic lab=X}
+C {lab_pin.sym} 3480 1200 0 0 {name=l_M56_G sig_type=std_logic lab=HOLD_B}
+C {lab_pin.sym} 3520 1170 0 1 {name=l_M56_S sig_type=std_logic lab=X_REF}
+C {lab_pin.sym} 3520 1200 0 1 {name=l_M56_B sig_type=std_logic lab=VDD}
+T {PMOS half of the X switch, which carries the reset at slow, where X_REF is near 1 V} 3590 1190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4400 1600 0 0 {name=C57 m=1 value=2f}
+C {lab_pin.sym} 4400 1570 0 0 {name=l_c57_a sig_type=std_logic lab=HOLD_B}
+C {lab_pin.sym} 4400 1630 0 0 {name=l_c57_b sig_type=std_logic lab=VSS}

@@ -1,0 +1,31 @@
+* NELPAD 1 ms supply ramp: VDD from 0 V in 1 ms with EN tied to VDD, into 150 pF with 5 kOhm, at 0.4 V and VDD-0.4 V
+.include $ROOT/spice/nelpad.spice
+.param level=0
+
+vdd vdd 0 pwl(0 0 10u 0 1.01m {vdd})
+ibias vdd ibias 10u
+ren vdd en 1k
+vsrc src 0 {level == 0 ? 0.4 : vdd - 0.4}
+rsrc src in 10k
+xdut in pad en ibias vdd 0 nelpad
+rload pad 0 5k
+cload pad 0 150p
+
+.control
+save v(pad)
+foreach lv 0 1
+  alterparam level = $lv
+  reset
+  tran 50n 1.035m
+  meas tran v_final find v(pad) at=1.035m
+  meas tran v_peak max v(pad) from=10u to=1.035m
+  let excursion_mv = (v_peak - v_final) * 1e3
+  let err = abs(v(pad) - v_final)
+  meas tran t_in when err=1m fall=last
+  let settle_1mv_us = (t_in - 1.01m) * 1e6
+  echo "ramp 1m level $lv"
+  print excursion_mv settle_1mv_us
+  destroy all
+end
+.endc
+.end

@@ -9,12 +9,18 @@ The buffer is stabilised by output impedance shaping rather than by a large Mill
        │ input_stage  ├────────►│           ├───────►│              │
  FB ──►│ (gm1)        ├────────►│ followers ├───────►│ output_stage ├──► PAD
   ▲    └──────────────┘ DRIVE_P │ (A2 = 1)  │ GATE_P │ (gm3, AB)    │     │
-  │    ┌──────────────┐   ▲  ▲  └───────────┘        └──┬────┬──────┘     │
+  │    ┌──────────────┐   ▲  ▲  └─────▲─────┘        └──┬────┬──────┘     │
   ├───►│parallel_path ├───┘  └── Cm1n, Cm1p from PAD ───┘    └ Cm2n, Cm2p │
-  │    │(gmx, CX, gmy)│                                                   │
-  │    └──────────────┘        pad_network: PAD ── Rs ── FB, clamps at FB │
+  │    │(gmx, CX, gmy)│◄─┐          │ ENB                                 │
+  │    └──────────────┘  │ ENB ┌────┴─────┐ GOOD ┌─────────────┐          │
+  │                      └─────┤   bias   │◄─────┤ supply_good │          │
+  │                   EN ─────►│ (filter) │      └─────────────┘          │
+  │                            └──────────┘                               │
+  │                            pad_network: PAD ── Rs ── FB, clamps at FB │
   └───────────────────────────────────────────────────────────────────────┘
 ```
+
+The buffer is released in one sequence, whether by EN or by the supply (doc/architecture.md). EN is filtered, so a low shorter than about 2 us changes nothing, and it acts only while nelpad_supply_good reports a supply near 1.5 V or more. While ENB is high, the output gates sit at their off rails behind switches and a replica loop on each follower holds its drive node where the output would carry about Iq. When ENB falls both outputs start together, and the parallel path's integrator is held for a further 1.8 us.
 
 ## Results
 

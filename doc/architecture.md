@@ -6,7 +6,7 @@ NELPAD is switched on by its EN pin and by the supply. The pin must be trustwort
 
 | Cell | Ports | Role in the sequence |
 |---|---|---|
-| nelpad_supply_good | IBIAS VDD VSS GOOD | GOOD is low from VDD = 0 until VDD passes the need of the tallest stack, with about 50 mV of hysteresis; once low, it stays low for at least 5 us |
+| nelpad_supply_good | IBIAS VDD VSS GOOD | GOOD is low from VDD = 0 until VDD passes about 1.5 V, with about 50 mV of hysteresis; once it has been high and falls, it stays low for at least 5 us |
 | nelpad_bias | EN GOOD IBIAS ENB ACTIVE REF_* VDD VSS | EN filter, ACTIVE = filtered EN and GOOD, reference mirrors, release delay, ENB |
 | nelpad_followers | DRIVE_N DRIVE_P GATE_N GATE_P REF_FOLLOW_N REF_FOLLOW_P ENB VDD VSS | both followers, a series switch from each follower to its output gate, the gate pull-offs, and the drive-node pre-bias loops |
 | nelpad_parallel_path | (unchanged) | X held at X_REF and the input tail off while ENB is high and for a further 1.8 us |
@@ -32,17 +32,17 @@ With ACTIVE low every reference current stops, both output gates are held at the
 
 ## Short EN lows
 
-A disabled PAD is high impedance, so any real disable lets the load discharge it (5 kOhm with 150 pF is 0.75 us). EN is therefore filtered in the bias cell. While EN is low, a current from IBIAS discharges a capacitor that EN high recharges at once, and a Schmitt trigger reads it. A low shorter than about 2 us (at least 1 us at fast) leaves ACTIVE high, so it changes nothing in the references, the followers, the output stage, the parallel path's hold or the mux. A longer low is a full disable, and the next enable is a full release. The filter's shortest full disable is stated per corner by the start-up bench. EN high acts at once, so enable is not delayed.
+A disabled PAD is high impedance, so any real disable lets the load discharge it (5 kOhm with 150 pF is 0.75 us). EN is therefore filtered in the bias cell. While EN is low, a current from IBIAS discharges a capacitor that EN high recharges at once, and a Schmitt trigger reads it. A low shorter than about 2 us (at least 1 us at fast) leaves ACTIVE high, so it changes nothing in the references, the followers, the output stage, the parallel path's hold or the mux. A longer low is a full disable, and the next enable is a full release. The filter's shortest full disable is stated per corner by the enable_glitch bench (filter_us). EN high acts at once, so enable is not delayed.
 
 ## Supply-good
 
-The loop needs its tallest stack to have headroom before it is released, and a release on a supply that is still ramping winds up the integrator (design review S3). nelpad_supply_good compares VDD with a replica of that stack, biased from IBIAS at 1 to 2 uA. Budgets:
+The loop needs its tallest stack to have headroom before it is released, and a release on a supply that is still ramping winds up the integrator (design review S3). The headroom sweep (note on headroom at slow) puts the need of the tallest stacks between 1.38 V (tt) and 1.52 V (slow), which is wider than the budget below allows. nelpad_supply_good therefore does not copy one stack. It compares VDD with the source-gate voltage of a long PMOS whose gate sits at VSS, against a sink mirrored from IBIAS, and that voltage stays within 1.47 to 1.50 V at every corner because the PMOS's threshold falls from slow to fast while its overdrive rises (note on the supply-good detector). Budgets:
 
 - The rising threshold, plus three sigma of its spread, plus the hysteresis, sits under 1.62 V at every corner.
-- The buffer meets the function row at the falling threshold less three sigma, so every stack must work near 1.5 V at slow (headroom note).
+- The falling threshold less three sigma stays above 1.35 V, and the buffer meets the function row down to 1.34 V at slow (headroom note).
 - GOOD is low while VDD ramps from 0 V, before any of the detector's own bias is up.
-- Once GOOD falls it stays low for at least 5 us, which is longer than the release delay plus X's hold at slow. A brown-out therefore always ends in a full release and never leaves the loop half reset.
-- The detector draws at most 2 uA from the supply, enabled or not.
+- Once GOOD has been high and falls, it stays low for at least 5 us after VDD is back, which is longer than the release delay plus X's hold at slow. A brown-out therefore always ends in a full release and never leaves the loop half reset. At power-up there is no such hold, since everything starts from reset, so the start-up row keeps its 10 us.
+- The detector draws under 1 uA from the supply, enabled or not.
 
 EN acts only while GOOD is high. With EN tied to VDD, the release waits for GOOD, so ramps from 1 us to 1 ms all end in the same release sequence.
 
@@ -50,7 +50,8 @@ EN acts only while GOOD is high. With EN tied to VDD, the release waits for GOOD
 
 | Bench | What it shows |
 |---|---|
-| startup | after power-up and after a long disable, at 0.4 V, VDD/2 and VDD-0.4 V, into 150 pF with 5 kOhm and into 10 pF alone: settling within 5 mV (start-up row) and PAD's excursion past its final value (enable_excursion); EN lows of 100 ns, 1 us, just longer than the filter, and a disable during X's hold; the disabled supply and PAD currents |
+| startup | after power-up and after a long disable, at 0.4 V, VDD/2 and VDD-0.4 V, into 150 pF with 5 kOhm and into 10 pF alone: settling within 5 mV (start-up row) and PAD's excursion past its final value from the release on (enable_excursion); the disabled supply and PAD currents |
+| enable_glitch | EN lows of 100 ns, 1 us, just longer than the filter and 5 ns longer than it, and a full disable during X's hold, at 0.4 V and VDD-0.4 V, both loads: excursion and return within 1 mV (en_low_excursion, en_low_settling), and the filter's shortest full disable |
 | supply_ramp | VDD ramped from 0 V in 1 us to 100 us (and 1 ms outside CI) with EN tied to VDD, and dips from 1.62 V to 1.3 V for 100 ns, 1 us and 10 us, at 0.4 V and VDD-0.4 V: excursion and settling within 1 mV |
 | blk_supply_good | rising and falling thresholds at every corner, their spread from a mismatch run, GOOD's hold time after a fall |
 | headroom | every device's vds - vdsat on the extracted cells at every corner, and the VDD sweep that sets the threshold |
