@@ -102,51 +102,51 @@ C {lab_pin.sym} 540 1270 0 1 {name=l_M16_S sig_type=std_logic lab=FS_N}
 C {lab_pin.sym} 540 1240 0 1 {name=l_M16_B sig_type=std_logic lab=VSS}
 T {open while ENB is high; the gate sits 0.5 to 0.6 V above VSS, so 5 um stays far below the follower output resistance} 610 1230 0 0 0.18 0.18 {}
 T {DRIVE-NODE PRE-BIAS WHILE RELEASING} 0 1400 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1460 0 0 {name=M17 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1460 0 0 {name=M17 W=10 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1490 0 1 {name=l_M17_D sig_type=std_logic lab=DRIVE_P}
 C {lab_pin.sym} -20 1460 0 0 {name=l_M17_G sig_type=std_logic lab=FS_P}
 C {lab_pin.sym} 20 1430 0 1 {name=l_M17_S sig_type=std_logic lab=REP_P_S}
 C {lab_pin.sym} 20 1460 0 1 {name=l_M17_B sig_type=std_logic lab=VDD}
-T {one 120th of the output PMOS on the follower source; at 2 uA it holds DRIVE_P where the output would carry 240 uA} 90 1450 0 0 0.18 0.18 {}
+T {one finger of the output PMOS, one 48th, on the follower source; at 4 uA it holds DRIVE_P where the output carries 190 uA. A narrower replica reads the narrow-width threshold, not the output's} 90 1450 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 1460 0 0 {name=M18 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 1490 0 1 {name=l_M18_D sig_type=std_logic lab=REP_P_S}
 C {lab_pin.sym} 500 1460 0 0 {name=l_M18_G sig_type=std_logic lab=ENL}
 C {lab_pin.sym} 540 1430 0 1 {name=l_M18_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 1460 0 1 {name=l_M18_B sig_type=std_logic lab=VDD}
 T {cuts the replica once released} 610 1450 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1460 0 0 {name=M19 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1460 0 0 {name=M19 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1430 0 1 {name=l_M19_D sig_type=std_logic lab=DRIVE_P}
 C {lab_pin.sym} 1020 1460 0 0 {name=l_M19_G sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 1060 1490 0 1 {name=l_M19_S sig_type=std_logic lab=SINK_P_S}
 C {lab_pin.sym} 1060 1460 0 1 {name=l_M19_B sig_type=std_logic lab=VSS}
-T {2 uA, a copy of M6, balanced by the replica} 1130 1450 0 0 0.18 0.18 {}
+T {4 uA, twice M6, balanced by the replica} 1130 1450 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 1460 0 0 {name=M20 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 1430 0 1 {name=l_M20_D sig_type=std_logic lab=SINK_P_S}
 C {lab_pin.sym} 1540 1460 0 0 {name=l_M20_G sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1580 1490 0 1 {name=l_M20_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 1460 0 1 {name=l_M20_B sig_type=std_logic lab=VSS}
 T {cuts the sink once released} 1650 1450 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1620 0 0 {name=M21 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1620 0 0 {name=M21 W=10 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1590 0 1 {name=l_M21_D sig_type=std_logic lab=DRIVE_N}
 C {lab_pin.sym} -20 1620 0 0 {name=l_M21_G sig_type=std_logic lab=FS_N}
 C {lab_pin.sym} 20 1650 0 1 {name=l_M21_S sig_type=std_logic lab=REP_N_S}
 C {lab_pin.sym} 20 1620 0 1 {name=l_M21_B sig_type=std_logic lab=VSS}
-T {one 120th of the output NMOS on the follower source; at 2 uA it holds DRIVE_N where the output would carry 240 uA} 90 1610 0 0 0.18 0.18 {}
+T {one finger of the output NMOS, one 12th, on the follower source; at 16 uA it holds DRIVE_N where the output carries 190 uA. A 1 um replica held DRIVE_N 57 mV high at slow, and the NMOS led at release} 90 1610 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1620 0 0 {name=M22 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 1590 0 1 {name=l_M22_D sig_type=std_logic lab=REP_N_S}
 C {lab_pin.sym} 500 1620 0 0 {name=l_M22_G sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 540 1650 0 1 {name=l_M22_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 1620 0 1 {name=l_M22_B sig_type=std_logic lab=VSS}
 T {cuts the replica once released} 610 1610 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1620 0 0 {name=M23 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1620 0 0 {name=M23 W=32 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1650 0 1 {name=l_M23_D sig_type=std_logic lab=DRIVE_N}
 C {lab_pin.sym} 1020 1620 0 0 {name=l_M23_G sig_type=std_logic lab=REF_FOLLOW_N}
 C {lab_pin.sym} 1060 1590 0 1 {name=l_M23_S sig_type=std_logic lab=SRC_N_S}
 C {lab_pin.sym} 1060 1620 0 1 {name=l_M23_B sig_type=std_logic lab=VDD}
-T {2 uA, a copy of M8, balanced by the replica} 1130 1610 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1620 0 0 {name=M24 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {16 uA, eight times M8, only during the release delay} 1130 1610 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1620 0 0 {name=M24 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 1650 0 1 {name=l_M24_D sig_type=std_logic lab=SRC_N_S}
 C {lab_pin.sym} 1540 1620 0 0 {name=l_M24_G sig_type=std_logic lab=ENL}
 C {lab_pin.sym} 1580 1590 0 1 {name=l_M24_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 1620 0 1 {name=l_M24_B sig_type=std_logic lab=VDD}
-T {cuts the source once released} 1650 1610 0 0 0.18 0.18 {}
+T {cuts the source once released; twice the other cut devices, since it passes 16 uA} 1650 1610 0 0 0.18 0.18 {}
