@@ -205,20 +205,21 @@ proc place_row {row_y x devices} {
 device M1 pfet_01v8_lvt 10 0.35 4 0 [upper_y 10] 1
 set well_left 3.7
 
-# M23 copies M8, and its current is what the NMOS replica M21 balances during the pre-bias,
-# so it sits beside M8 with the same orientation (source on the left) to match it.
+# M23 mirrors M8 eight times over, and its current is what the NMOS replica M21 balances
+# during the pre-bias, so it sits beside M8 with the same orientation (source on the left).
+# The replicas M17 and M21 are each one whole finger of their output device.
 set well_right [place_row upper_y [expr {$well_left + 0.6}] {
     M15 pfet_01v8_lvt 10 0.35 4
     M12 pfet_01v8 2 0.15 1
     M9 pfet_01v8 1 0.15 1
     M3 pfet_01v8 4 1 1
     M2 pfet_01v8 4 1 5
-    M17 pfet_01v8_lvt 4 0.5 1
+    M17 pfet_01v8_lvt 10 0.5 1
     M18 pfet_01v8 1 0.15 1
     M7 pfet_01v8 4 1 1
     M8 pfet_01v8 4 1 1
-    M23 pfet_01v8 4 1 1
-    M24 pfet_01v8 1 0.15 1
+    M23 pfet_01v8 8 1 4
+    M24 pfet_01v8 2 0.15 1
 }]
 set well_bottom [expr {$upper_diff - 0.6}]
 ring nwell $well_left $well_bottom $well_right [expr {$upper_diff + 11.2}]
@@ -238,20 +239,20 @@ ring dnwell -4.6 [expr {$follower_n_y - 8.05}] 4.6 [expr {$follower_n_y + 8.05}]
 
 set tap_left 6.7
 
-# M19 copies M6 for the PMOS replica M17 in the same way, beside M6 and oriented like it.
+# M19 mirrors M6 twice over for the PMOS replica M17 in the same way, beside M6 and oriented like it.
 set tap_right [place_row lower_y [expr {$tap_left + 0.6}] {
     M16 nfet_01v8 5 0.15 1
     M14 nfet_01v8 1 0.15 1
     M10 nfet_01v8 0.5 0.15 1
     M6 nfet_01v8 2 2 1
-    M19 nfet_01v8 2 2 1
+    M19 nfet_01v8 4 2 1
     M20 nfet_01v8 1 0.15 1
     M5 nfet_01v8 2 2 5
-    M21 nfet_01v8_lvt 1 0.5 1
+    M21 nfet_01v8_lvt 10 0.5 1
     M22 nfet_01v8 1 0.15 1
 }]
 set tap_top [expr {$lower_diff + 0.6}]
-ring ptap $tap_left [expr {$lower_diff - 6.2}] $tap_right $tap_top
+ring ptap $tap_left [expr {$lower_diff - 11.2}] $tap_right $tap_top
 
 # CELL GUARD RING
 set cell_right [expr {max($well_right + 2.0, $tap_right + 1.3)}]
@@ -324,8 +325,12 @@ to_bus M17 0 REP_P_S
 to_bus M17 1 DRIVE_P
 gate_to_bus M17 FS_P
 
-to_bus M23 0 SRC_N_S
-to_bus M23 1 DRIVE_N
+foreach k {0 2 4} {
+    to_bus M23 $k SRC_N_S
+}
+foreach k {1 3} {
+    to_bus M23 $k DRIVE_N
+}
 gate_to_bus M23 REF_FOLLOW_N
 to_bus M24 0 SRC_N_S
 to_bus M24 1 VDD

@@ -222,12 +222,12 @@ C {lab_pin.sym} 2080 600 0 0 {name=l133 sig_type=std_logic lab=BIAS_N}
 C {lab_pin.sym} 2120 630 0 1 {name=l134 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 600 0 1 {name=l135 sig_type=std_logic lab=VSS}
 T {tail, 1.25 uA, for a wide output range} 2160 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 800 0 0 {name=M33 W=5 L=4 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 800 0 0 {name=M33 W=4.8 L=4 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 770 0 1 {name=l136 sig_type=std_logic lab=DEGEN_B}
 C {lab_pin.sym} 2080 800 0 0 {name=l137 sig_type=std_logic lab=BIAS_N}
 C {lab_pin.sym} 2120 830 0 1 {name=l138 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 800 0 1 {name=l139 sig_type=std_logic lab=VSS}
-T {tail, 1.25 uA, for a wide output range} 2160 790 0 0 0.2 0.2 {}
+T {tail, 1.2 uA, 4% under M32, so that the output pair's zero sits at X = X_REF plus the correction the drive nodes need near typical. X is held at X_REF after a release, and with equal tails PAD sat 42 mV above its value at fast until the hold ended; now 21 mV at fast and 16 mV below at slow} 2160 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1000 0 0 {name=M34 W=10 L=3 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 1030 0 1 {name=l140 sig_type=std_logic lab=OUT_GATE}
 C {lab_pin.sym} 2080 1000 0 0 {name=l141 sig_type=std_logic lab=OUT_GATE}

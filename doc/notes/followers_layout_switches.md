@@ -8,7 +8,7 @@ The followers cell keeps its two rows around one metal 2 bus channel. The PMOS f
 - FS_P, GATE_P, FS_N and GATE_N are 0.8 um wide and lie next to their rows. The other buses are 0.4 um wide.
 - Each bus stops at its last connection. The series nets REP_P_S and SRC_N_S share one track, and SINK_P_S and REP_N_S another.
 
-The cell measures 2408 um2 against 1710 um2 before the switches were added. Six new tracks make the channel 6.4 um taller, and both rows grew by 9 to 10 um.
+The cell measures 2503.6 um2 against 1710 um2 before the switches were added. Six new tracks make the channel 6.4 um taller, and both rows grew by 9 to 10 um.
 
 ## Operating point of the extracted cell at fast
 
