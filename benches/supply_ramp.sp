@@ -8,6 +8,8 @@
 
 * SUPPLY
 * A ramp starts at 1 us; a dip starts at 2 us from 1.62 V, settled, with 50 ns edges.
+* Settling is timed from the end of the ramp or dip, and PAD may settle before a slow
+* ramp has ended, which counts as zero.
 vdd vdd 0 pwl(0 {dip > 0 ? top : 0} 1u {dip > 0 ? top : 0} {1u + ramp} {top} 2u {top} 2.05u {dip > 0 ? 1.3 : top} {2.05u + dip} {dip > 0 ? 1.3 : top} {2.1u + dip} {top})
 ibias vdd ibias 10u
 ren vdd en 1k
@@ -32,12 +34,16 @@ foreach rise $ramps
     let t_end = 1u + $rise
     let t_stop = t_end + 25u
     tran 10n $&t_stop
-    meas tran v_final find v(pad) at=$&t_stop
+    let t_last = t_stop - 100n
+    meas tran v_final find v(pad) at=$&t_last
     meas tran v_peak max v(pad) from=1u to=$&t_stop
     let excursion_mv = (v_peak - v_final) * 1e3
     let err = abs(v(pad) - v_final)
     meas tran t_in when err=1m fall=last
     let settle_1mv_us = (t_in - t_end) * 1e6
+    if settle_1mv_us < 0
+      let settle_1mv_us = 0
+    end
     echo "ramp $rise level $lv"
     print excursion_mv settle_1mv_us
     destroy all
@@ -53,7 +59,8 @@ foreach width $dips
     let t_end = 2.1u + $width
     let t_stop = t_end + 25u
     tran 10n $&t_stop
-    meas tran v_final find v(pad) at=$&t_stop
+    let t_last = t_stop - 100n
+    meas tran v_final find v(pad) at=$&t_last
     meas tran v_peak max v(pad) from=2u to=$&t_stop
     let excursion_mv = (v_peak - v_final) * 1e3
     let err = abs(v(pad) - v_final)

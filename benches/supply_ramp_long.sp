@@ -17,12 +17,15 @@ foreach lv 0 1
   alterparam level = $lv
   reset
   tran 50n 1.035m
-  meas tran v_final find v(pad) at=1.035m
+  meas tran v_final find v(pad) at=1.0349m
   meas tran v_peak max v(pad) from=10u to=1.035m
   let excursion_mv = (v_peak - v_final) * 1e3
   let err = abs(v(pad) - v_final)
   meas tran t_in when err=1m fall=last
   let settle_1mv_us = (t_in - 1.01m) * 1e6
+  if settle_1mv_us < 0
+    let settle_1mv_us = 0
+  end
   echo "ramp 1m level $lv"
   print excursion_mv settle_1mv_us
   destroy all
