@@ -8,6 +8,7 @@
 
 * SUPPLY
 * A ramp starts at 1 us; a dip starts at 2 us from 1.62 V, settled, with 50 ns edges.
+* A dip case sets the ramp back to 1 us, since the source's breakpoints must stay in order.
 * Settling is timed from the end of the ramp or dip, and PAD may settle before a slow
 * ramp has ended, which counts as zero.
 vdd vdd 0 pwl(0 {dip > 0 ? top : 0} 1u {dip > 0 ? top : 0} {1u + ramp} {top} 2u {top} 2.05u {dip > 0 ? 1.3 : top} {2.05u + dip} {dip > 0 ? 1.3 : top} {2.1u + dip} {top})
@@ -54,6 +55,7 @@ end
 foreach width $dips
   foreach lv 0 1
     alterparam dip = $width
+    alterparam ramp = 1u
     alterparam level = $lv
     reset
     let t_end = 2.1u + $width
