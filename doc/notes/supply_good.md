@@ -51,6 +51,14 @@ The bench dips VDD from its corner value to 1.3 V for 1 us, 100 ns and 10 us (20
 
 The shortest hold is 5.68 us, on the slow ramp at fast, where TIMER starts from the threshold rather than from the full supply. Every dip, including the 100 ns one, ends in a full hold. The cell draws at most 0.82 uA, which is under its 2 uA share of the disabled supply current.
 
-## Effect on start-up
+## Hold at power-up
 
-GOOD now rises 7.3 to 8.4 us after VDD passes the threshold, and the release delay and X's hold follow. In the start-up bench the 1 us ramp crosses the threshold about 0.8 us after it starts, so the release begins about 8 to 9 us after the ramp starts. The start-up row allows 10 us from the start of the ramp to settling within 5 mV. The whole buffer was not simulated with this cell, but with a hold of at least 5 us that row is expected to fail after power-up. The shortest sample hold is 5.68 us, so a smaller timer capacitor would gain at most about 10 %.
+The first cut held GOOD low for 7.3 to 8.4 us after every crossing, power-up included, because TIMER's capacitor went to VDD and followed the ramp. With the release delay and X's hold after it, the start-up row (settled within 5 mV 10 us after the ramp starts) would have failed. At power-up the loop starts from reset anyway, so the hold is only needed after GOOD has been high.
+
+Fix:
+- TIMER's capacitor now goes to VSS, so TIMER starts empty and GOOD rises as soon as ABOVE does.
+- MEM, a node on a small MIM capacitor, goes high the first time GOOD does and stays high through a dip. The set devices (M19, M34) charge TIMER only while ABOVE is low and MEM is high, so only a fall from good starts a hold.
+- GOOD_B is the NAND of READY and ABOVE, so GOOD falls within nanoseconds of ABOVE, before TIMER has been set.
+- M40 sets MEM only while ABOVE is high, and M41 keeps the timer sink on until MEM is set, so that leakage through the set devices cannot charge TIMER on a slow ramp at fast.
+
+From `signoff sim signoff/nelpad.toml blk_supply_good --corner tt,slow,fast -j 3` on this cut, GOOD rises 0.059, 0.065 and 0.053 us after the threshold on the 1 us ramp (tt, slow, fast), and the holds after the dips are 7.47, 7.94 and 8.50 us. The thresholds did not move. On the 200 us ramp at fast GOOD still rises 5.9 us after the threshold. A run of that ramp with MEM and TIMER saved shows why: while VDD is under 0.35 V the cell has no bias, its logic nodes follow leakage, and MEM is set at VDD = 0.1 V, so TIMER follows VDD and the first crossing starts a full hold. A slow ramp at fast therefore waits about 6 us longer, which costs only time.
