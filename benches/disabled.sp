@@ -23,7 +23,7 @@ foreach case 0 1 2
   print disabled_supply_ua disabled_pad_ua
   let lowest = 10
   let highest = -10
-  foreach well xparallel.tail_p xinput.tail_p xinput.tail_n xfollow.fs_p xfollow.fs_n
+  foreach well xparallel.tail_p xinput.tail_p xinput.tail_n fs_p fs_n
     let level = v(xdut.$well)
     echo "  well $well: $&level V"
     if level < lowest

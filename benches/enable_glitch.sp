@@ -42,8 +42,8 @@ destroy all
 * EXCURSION AND RETURN WITHIN 1 MV
 * A filtered low must leave PAD where it was, so its excursion is the largest step either
 * way. After a full disable PAD is high impedance until the release, and 10 pF alone drifts
-* on the output devices' leakage meanwhile, so the excursion is taken from the release,
-* past the final value in the direction PAD then travels.
+* on the output devices' leakage meanwhile. From the release on, once PAD has first come
+* within 1 mV of its final value, the excursion is its largest distance from it either way.
 foreach load 1 0
   foreach lv 0 2
     foreach m 0 1 2 3 4
@@ -80,14 +80,14 @@ foreach load 1 0
         let excursion_mv = excursion * 1e3
       else
         meas tran t_release when v(xdut.enb)=0.5*vdd fall=last
-        meas tran v_start find v(pad) at=$&t_release
-        meas tran v_peak max v(pad) from=$&t_release to=28u
-        meas tran v_dip min v(pad) from=$&t_release to=28u
-        if v_final >= v_start
-          let excursion_mv = (v_peak - v_final) * 1e3
-        else
-          let excursion_mv = (v_final - v_dip) * 1e3
+        let err = abs(v(pad) - v_final)
+        meas tran err_release find err at=$&t_release
+        let t_reach = t_release
+        if err_release > 1m
+          meas tran t_reach when err=1m fall=1 td=$&t_release
         end
+        meas tran excursion max err from=$&t_reach to=28u
+        let excursion_mv = excursion * 1e3
       end
       let err = abs(v(pad) - v_final)
       meas tran err_max max err from=$t_back to=28u

@@ -13,8 +13,8 @@ rsrc src in 10k
 xbias en ibias enb ref_input ref_parallel ref_follow_n ref_follow_p ref_class_ab vdd 0 nelpad_bias
 xinput in fb_in drive_n drive_p ref_input vdd 0 nelpad_input_stage
 xparallel in fb_in drive_n drive_p ref_parallel enb vdd 0 nelpad_parallel_path
-xfollow drive_n drive_p gate_n gate_p ref_follow_n ref_follow_p enb vdd 0 nelpad_followers
-xoutput drive_n drive_p gate_n gate_p pad ref_class_ab vdd 0 nelpad_output_stage
+xfollow drive_n drive_p gate_n gate_p fs_n fs_p ref_follow_n ref_follow_p enb vdd 0 nelpad_followers
+xoutput drive_n drive_p gate_n gate_p fs_n fs_p pad ref_class_ab vdd 0 nelpad_output_stage
 xpad pad fb vdd 0 nelpad_pad_network
 lbreak fb fb_in 1e9
 cinject inject fb_in 1

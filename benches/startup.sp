@@ -31,9 +31,10 @@ print idd_off_ua ipad_off_na
 destroy all
 
 * SETTLING AND EXCURSION PAST THE FINAL VALUE
-* Settling is timed from the event. The excursion is taken from the release (ENB falling),
-* past the final value in the direction PAD then travels: until the release PAD is high
-* impedance, and 10 pF alone drifts on the output devices' leakage (to either side).
+* Settling is timed from the event. Until the release (ENB falling) PAD is high impedance,
+* and 10 pF alone drifts on the output devices' leakage, which drift_mv reports. From the
+* release on, once PAD has first come within 1 mV of its final value, the excursion is its
+* largest distance from that value either way, so a ring back past the value counts too.
 foreach load 1 0
   foreach lv 0 1 2
     foreach m 0 1
@@ -48,19 +49,18 @@ foreach load 1 0
         let t_event = 3u
       end
       meas tran t_release when v(xdut.enb)=0.5*vdd fall=last
-      meas tran v_start find v(pad) at=$&t_release
       meas tran v_final find v(pad) at=29.9u
-      meas tran v_peak max v(pad) from=$&t_release to=30u
-      meas tran v_dip min v(pad) from=$&t_release to=30u
       meas tran v_drift max v(pad) from=$&t_event to=$&t_release
       let err = abs(v(pad) - v_final)
       meas tran t_in when err=5m fall=last
       let settle_us = (t_in - t_event) * 1e6
-      if v_final >= v_start
-        let excursion_mv = (v_peak - v_final) * 1e3
-      else
-        let excursion_mv = (v_final - v_dip) * 1e3
+      meas tran err_release find err at=$&t_release
+      let t_reach = t_release
+      if err_release > 1m
+        meas tran t_reach when err=1m fall=1 td=$&t_release
       end
+      meas tran excursion max err from=$&t_reach to=30u
+      let excursion_mv = excursion * 1e3
       let release_us = (t_release - t_event) * 1e6
       let drift_mv = (v_drift - v_final) * 1e3
       echo "load $load level $lv mode $m"

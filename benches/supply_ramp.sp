@@ -9,6 +9,8 @@
 * SUPPLY
 * A ramp starts at 1 us; a dip starts at 2 us from 1.62 V, settled, with 50 ns edges.
 * A dip case sets the ramp back to 1 us, since the source's breakpoints must stay in order.
+* The excursion is taken from the release that follows (ENB falling), once PAD has first come
+* within 1 mV of its final value, as its largest distance from it either way.
 * Settling is timed from the end of the ramp or dip, and PAD may settle before a slow
 * ramp has ended, which counts as zero.
 vdd vdd 0 pwl(0 {dip > 0 ? top : 0} 1u {dip > 0 ? top : 0} {1u + ramp} {top} 2u {top} 2.05u {dip > 0 ? 1.3 : top} {2.05u + dip} {dip > 0 ? 1.3 : top} {2.1u + dip} {top})
@@ -21,7 +23,7 @@ rload pad 0 5k
 cload pad 0 150p
 
 .control
-save v(pad)
+save v(pad) v(xdut.enb)
 set ramps = ( 1u 11u 100u )
 set dips = ( 100n 1u 10u )
 
@@ -37,9 +39,15 @@ foreach rise $ramps
     tran 10n $&t_stop
     let t_last = t_stop - 100n
     meas tran v_final find v(pad) at=$&t_last
-    meas tran v_peak max v(pad) from=1u to=$&t_stop
-    let excursion_mv = (v_peak - v_final) * 1e3
     let err = abs(v(pad) - v_final)
+    meas tran t_release when v(xdut.enb)=0.5 fall=last
+    meas tran err_release find err at=$&t_release
+    let t_reach = t_release
+    if err_release > 1m
+      meas tran t_reach when err=1m fall=1 td=$&t_release
+    end
+    meas tran excursion max err from=$&t_reach to=$&t_stop
+    let excursion_mv = excursion * 1e3
     meas tran t_in when err=1m fall=last
     let settle_1mv_us = (t_in - t_end) * 1e6
     if settle_1mv_us < 0
@@ -63,9 +71,15 @@ foreach width $dips
     tran 10n $&t_stop
     let t_last = t_stop - 100n
     meas tran v_final find v(pad) at=$&t_last
-    meas tran v_peak max v(pad) from=2u to=$&t_stop
-    let excursion_mv = (v_peak - v_final) * 1e3
     let err = abs(v(pad) - v_final)
+    meas tran t_release when v(xdut.enb)=0.5 fall=last
+    meas tran err_release find err at=$&t_release
+    let t_reach = t_release
+    if err_release > 1m
+      meas tran t_reach when err=1m fall=1 td=$&t_release
+    end
+    meas tran excursion max err from=$&t_reach to=$&t_stop
+    let excursion_mv = excursion * 1e3
     meas tran err_max max err from=2u to=$&t_stop
     if err_max > 1m
       meas tran t_in when err=1m fall=last

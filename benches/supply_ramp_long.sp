@@ -12,15 +12,21 @@ rload pad 0 5k
 cload pad 0 150p
 
 .control
-save v(pad)
+save v(pad) v(xdut.enb)
 foreach lv 0 1
   alterparam level = $lv
   reset
   tran 50n 1.035m
   meas tran v_final find v(pad) at=1.0349m
-  meas tran v_peak max v(pad) from=10u to=1.035m
-  let excursion_mv = (v_peak - v_final) * 1e3
   let err = abs(v(pad) - v_final)
+  meas tran t_release when v(xdut.enb)=0.5 fall=last
+  meas tran err_release find err at=$&t_release
+  let t_reach = t_release
+  if err_release > 1m
+    meas tran t_reach when err=1m fall=1 td=$&t_release
+  end
+  meas tran excursion max err from=$&t_reach to=1.0349m
+  let excursion_mv = excursion * 1e3
   meas tran t_in when err=1m fall=last
   let settle_1mv_us = (t_in - 1.01m) * 1e6
   if settle_1mv_us < 0

@@ -403,8 +403,9 @@ foreach net [array names reach] {
 }
 
 # PORTS
+# FS_P and FS_N are ports because the output stage takes its sense gates from them.
 set number 1
-foreach net {DRIVE_N DRIVE_P GATE_N GATE_P REF_FOLLOW_N REF_FOLLOW_P ENB VDD VSS} {
+foreach net {DRIVE_N DRIVE_P GATE_N GATE_P FS_N FS_P REF_FOLLOW_N REF_FOLLOW_P ENB VDD VSS} {
     set x [expr {[lindex $reach($net) 0] - 0.2}]
     set y $bus($net)
     box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]

@@ -143,13 +143,15 @@ proc free_x {wanted} {
 # Buses on metal 2, those of the NMOS row below PAD and those of the PMOS row above it.
 # PAD lies between the two sets and serves both rows. Nets used by both rows have a bus
 # in each set, joined by metal 3 where the two spans meet. The drive nodes are kept apart
-# from each other and from PAD, whose coupling would add to Cm1.
+# from each other and from PAD, whose coupling would add to Cm1. The sense gates FS_N and FS_P
+# lie beside the output gates that they follow.
 set shared {DRIVE_P DRIVE_N SENSE_N BIAS_CASC SENSE_P MORE LESS SENSE_REF MIRROR_N GATE_P}
 set order {
-    VSS 1.6 DRIVE_P_LOW 0.4 MORE_S 0.4 DRIVE_N_LOW 0.4 LESS_S 0.4 SINK_P 0.4 SINK_N 0.4 GATE_N 0.4
-    SENSE_N_LOW 0.4 BIAS_CASC_LOW 0.4 SENSE_P_LOW 0.4 MORE_LOW 0.4 LESS_LOW 0.4 SENSE_REF_LOW 0.4
-    MIRROR_N_LOW 0.4 GATE_P_LOW 0.4 PAD 2.0 GATE_P 0.4 MIRROR_N 0.4 SENSE_REF 0.4 LESS 0.4 MORE 0.4
-    SENSE_P 0.4 BIAS_CASC 0.4 SENSE_N 0.4 TAIL 0.4 DRIVE_N 0.4 REF_CLASS_AB 0.4 DRIVE_P 0.4 VDD 1.6
+    VSS 1.6 DRIVE_P_LOW 0.4 MORE_S 0.4 DRIVE_N_LOW 0.4 LESS_S 0.4 SINK_P 0.4 SINK_N 0.4
+    GATE_N 0.4 FS_N 0.4 SENSE_N_LOW 0.4 BIAS_CASC_LOW 0.4 SENSE_P_LOW 0.4 MORE_LOW 0.4
+    LESS_LOW 0.4 SENSE_REF_LOW 0.4 MIRROR_N_LOW 0.4 GATE_P_LOW 0.4 PAD 2.0 GATE_P 0.4 FS_P 0.4
+    MIRROR_N 0.4 SENSE_REF 0.4 LESS 0.4 MORE 0.4 SENSE_P 0.4 BIAS_CASC 0.4 SENSE_N 0.4 TAIL 0.4
+    DRIVE_N 0.4 REF_CLASS_AB 0.4 DRIVE_P 0.4 VDD 1.6
 }
 set y 0.0
 foreach {net width} $order {
@@ -246,7 +248,7 @@ set tap_ring [expr {$row_edge(lower) + 0.7}]
 
 # PMOS WIRING
 wire M1 VDD PAD GATE_P VDD $well_ring
-wire M3 VDD SENSE_P GATE_P VDD $well_ring
+wire M3 VDD SENSE_P FS_P VDD $well_ring
 wire M6 VDD MIRROR_N MIRROR_N VDD $well_ring
 wire M7 VDD SENSE_N MIRROR_N VDD $well_ring
 wire M13 TAIL MORE SENSE_P VDD $well_ring
@@ -261,7 +263,7 @@ wire M26 VDD BIAS_CASC REF_CLASS_AB VDD $well_ring
 
 # NMOS WIRING
 wire M2 VSS PAD GATE_N VSS $tap_ring
-wire M5 VSS MIRROR_N_LOW GATE_N VSS $tap_ring
+wire M5 VSS MIRROR_N_LOW FS_N VSS $tap_ring
 wire M4 VSS SENSE_P_LOW SENSE_P_LOW VSS $tap_ring
 wire M8 VSS SENSE_N_LOW SENSE_N_LOW VSS $tap_ring
 wire M10 VSS SENSE_REF_LOW SENSE_REF_LOW VSS $tap_ring
@@ -314,7 +316,7 @@ cut via1 [expr {$ring_left + 0.7}] $y 0.13
 # PORTS
 # Labels sit on each bus at the start of its span.
 set number 1
-foreach net {DRIVE_N DRIVE_P GATE_N GATE_P PAD REF_CLASS_AB VDD VSS} {
+foreach net {DRIVE_N DRIVE_P GATE_N GATE_P FS_N FS_P PAD REF_CLASS_AB VDD VSS} {
     set y [lindex $bus($net) 0]
     set x [expr {[lindex $span($net) 0] - 0.2}]
     box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]

@@ -16,10 +16,18 @@ ROOT = Path(__file__).parents[1]
 BLOCKS = {
     "input_stage": ("nelpad_input_stage", "xinput", "IN FB DRIVE_N DRIVE_P REF_INPUT VDD VSS"),
     "parallel_path": ("nelpad_parallel_path", "xparallel", "IN FB DRIVE_N DRIVE_P REF_PARALLEL ENB VDD VSS"),
-    "followers": ("nelpad_followers", "xfollow", "DRIVE_N DRIVE_P GATE_N GATE_P REF_FOLLOW_N REF_FOLLOW_P ENB VDD VSS"),
-    "output_stage": ("nelpad_output_stage", "xoutput", "DRIVE_N DRIVE_P GATE_N GATE_P PAD REF_CLASS_AB VDD VSS"),
+    "followers": ("nelpad_followers", "xfollow", "DRIVE_N DRIVE_P GATE_N GATE_P FS_N FS_P REF_FOLLOW_N REF_FOLLOW_P ENB VDD VSS"),
+    "output_stage": ("nelpad_output_stage", "xoutput", "DRIVE_N DRIVE_P GATE_N GATE_P FS_N FS_P PAD REF_CLASS_AB VDD VSS"),
     "pad_network": ("nelpad_pad_network", "xpad", "PAD FB VDD VSS"),
 }
+# The gate switches are closed while the buffer is enabled, so each follower's source is its output gate.
+SHORTED = {"FS_N": "GATE_N", "FS_P": "GATE_P"}
+
+
+def instance(ports, cell):
+    return "xblock " + " ".join(SHORTED.get(port, port).lower() for port in ports) + f" {cell}"
+
+
 # A threshold step on every FET of the buffer (one operating point each, 305 at typical) put all but
 # 0.01 mV of the offset sigma in the parallel path, which sets the DC gain, so only its devices are stepped.
 MISMATCH_CELLS = {"nelpad_parallel_path": "xparallel"}
@@ -117,6 +125,8 @@ def block_deck(header, netlist, cell, ports, levels, driven, probes):
     lines = [f"* NELPAD model: {cell} alone at the buffer's operating point", f".include {header}", f".include {netlist}"]
     for port in ports:
         node = port.lower()
+        if port in SHORTED:
+            continue
         if port == "VDD":
             lines.append(f"vvdd vdd 0 dc {levels['VDD']:.9g} ac 0")
         elif port.startswith("REF_"):
@@ -126,7 +136,7 @@ def block_deck(header, netlist, cell, ports, levels, driven, probes):
             lines.append(f"venb enb 0 dc {levels[port]:.9g}")
         else:
             lines.append(f"v{node} {node} 0 dc {levels[port]:.9g} ac 0")
-    lines += ["xblock " + " ".join(port.lower() for port in ports) + f" {cell}", ".control", "op"]
+    lines += [instance(ports, cell), ".control", "op"]
     currents = " ".join(f"i(v{port.lower()})" for port in driven)
     voltages = " ".join(f"v(xblock.{probe.lower()})" for probe in probes)
     start, stop = FREQUENCIES[0], FREQUENCIES[-1]
@@ -245,6 +255,8 @@ def noise_deck(header, netlist, cell, ports, levels, output):
     lines = [f"* NELPAD model: {cell} noise into {output}", f".include {header}", f".include {netlist}"]
     for port in ports:
         node = port.lower()
+        if port in SHORTED:
+            continue
         if port.startswith("REF_"):
             lines.append(f"v{node} vdd {node} dc {levels['VDD'] - levels[port]:.9g}")
         elif port == output:
@@ -253,7 +265,7 @@ def noise_deck(header, netlist, cell, ports, levels, output):
             lines.append(f"vin in 0 dc {levels[port]:.9g} ac 1")
         else:
             lines.append(f"v{node} {node} 0 dc {levels[port]:.9g}")
-    lines += ["xblock " + " ".join(port.lower() for port in ports) + f" {cell}", ".control", "op",
+    lines += [instance(ports, cell), ".control", "op",
               f"noise v({output.lower()},{output.lower()}_held) vin dec 10 {NOISE_LOW:g} {NOISE_HIGH:g}",
               "setplot noise1", f"write {cell}_noise_{output.lower()}.raw inoise_spectrum", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -351,7 +363,7 @@ def extract(directory, header, netlist):
     parameters = {}
     for block, (cell, _, ports) in BLOCKS.items():
         ports = ports.split()
-        driven = [port for port in ports if not port.startswith("REF_") and port != "ENB"]
+        driven = [port for port in ports if not port.startswith("REF_") and port != "ENB" and port not in SHORTED]
         probes = ["X"] if block == "parallel_path" else []
         run_ngspice(directory, f"model_{block}", block_deck(header, netlist, cell, ports, levels, driven, probes))
         y, transfer = admittances(directory, cell, driven, probes)

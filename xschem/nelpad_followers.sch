@@ -13,6 +13,8 @@ C {iopin.sym} -400 -250 0 0 {name=p6 lab=REF_FOLLOW_P}
 C {iopin.sym} -400 -220 0 0 {name=p7 lab=ENB}
 C {iopin.sym} -400 -190 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=VSS}
+C {iopin.sym} -400 -130 0 0 {name=p10 lab=FS_N}
+C {iopin.sym} -400 -100 0 0 {name=p11 lab=FS_P}
 T {PMOS FOLLOWER} 0 -60 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=40 L=0.35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l_M1_D sig_type=std_logic lab=VSS}

@@ -20,6 +20,12 @@ T {GATE_N} 75 -96 0 1 0.2 0.2 {}
 L 4 80 -70 100 -70 {}
 B 5 97.5 -72.5 102.5 -67.5 {name=GATE_P dir=inout}
 T {GATE_P} 75 -76 0 1 0.2 0.2 {}
+L 4 80 30 100 30 {}
+B 5 97.5 27.5 102.5 32.5 {name=FS_N dir=inout}
+T {FS_N} 75 24 0 1 0.2 0.2 {}
+L 4 80 50 100 50 {}
+B 5 97.5 47.5 102.5 52.5 {name=FS_P dir=inout}
+T {FS_P} 75 44 0 1 0.2 0.2 {}
 L 4 80 -50 100 -50 {}
 B 5 97.5 -52.5 102.5 -47.5 {name=REF_FOLLOW_N dir=inout}
 T {REF_FOLLOW_N} 75 -56 0 1 0.2 0.2 {}

@@ -12,6 +12,8 @@ C {iopin.sym} -400 -280 0 0 {name=p5 lab=PAD}
 C {iopin.sym} -400 -250 0 0 {name=p6 lab=REF_CLASS_AB}
 C {iopin.sym} -400 -220 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 -190 0 0 {name=p8 lab=VSS}
+C {iopin.sym} -400 -160 0 0 {name=p9 lab=FS_N}
+C {iopin.sym} -400 -130 0 0 {name=p10 lab=FS_P}
 T {OUTPUT PAIR} 0 -60 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=480 L=0.5 nf=48 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l_M1_S sig_type=std_logic lab=VDD}
@@ -43,9 +45,10 @@ C {lab_pin.sym} 1560 330 0 0 {name=l_C4_P sig_type=std_logic lab=GATE_N}
 C {lab_pin.sym} 1560 390 0 0 {name=l_C4_M sig_type=std_logic lab=PAD}
 T {Cm2n, 85 fF, about Cgs/3} 1650 350 0 0 0.18 0.18 {}
 T {CLASS-AB SENSE} 0 660 0 0 0.35 0.35 {}
+T {The sense gates take the followers' sources (FS_P, FS_N), ahead of the gate switches. While ENB holds the output gates off, the class-AB loop then sees the pre-bias current instead of none, and is not wound up at release.} 0 620 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 720 0 0 {name=M3 W=40 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=l_M3_S sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 720 0 0 {name=l_M3_G sig_type=std_logic lab=GATE_P}
+C {lab_pin.sym} -20 720 0 0 {name=l_M3_G sig_type=std_logic lab=FS_P}
 C {lab_pin.sym} 20 750 0 1 {name=l_M3_D sig_type=std_logic lab=SENSE_P}
 C {lab_pin.sym} 20 720 0 1 {name=l_M3_B sig_type=std_logic lab=VDD}
 T {four fingers of M1 (1/12) for 2.4 mV of threshold spread} 90 710 0 0 0.18 0.18 {}
@@ -57,7 +60,7 @@ C {lab_pin.sym} 540 720 0 1 {name=l_M4_B sig_type=std_logic lab=VSS}
 T {five units of M8 where four match, since M3 reads 19% high at its larger drain voltage} 610 710 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 720 0 0 {name=M5 W=20 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 690 0 1 {name=l_M5_D sig_type=std_logic lab=MIRROR_N}
-C {lab_pin.sym} 1020 720 0 0 {name=l_M5_G sig_type=std_logic lab=GATE_N}
+C {lab_pin.sym} 1020 720 0 0 {name=l_M5_G sig_type=std_logic lab=FS_N}
 C {lab_pin.sym} 1060 750 0 1 {name=l_M5_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 720 0 1 {name=l_M5_B sig_type=std_logic lab=VSS}
 T {two fingers of M2 (1/6) for 1.7 mV of threshold spread} 1130 710 0 0 0.18 0.18 {}

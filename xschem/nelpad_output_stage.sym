@@ -20,6 +20,12 @@ T {GATE_N} -75 -36 0 0 0.2 0.2 {}
 L 4 -100 -10 -80 -10 {}
 B 5 -102.5 -12.5 -97.5 -7.5 {name=GATE_P dir=inout}
 T {GATE_P} -75 -16 0 0 0.2 0.2 {}
+L 4 -100 10 -80 10 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=FS_N dir=inout}
+T {FS_N} -75 4 0 0 0.2 0.2 {}
+L 4 -100 30 -80 30 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=FS_P dir=inout}
+T {FS_P} -75 24 0 0 0.2 0.2 {}
 L 4 80 -70 100 -70 {}
 B 5 97.5 -72.5 102.5 -67.5 {name=PAD dir=inout}
 T {PAD} 75 -76 0 1 0.2 0.2 {}

@@ -28,7 +28,7 @@ cac_p ac_p drive_p 1
 vac_n ac_n 0 dc 0 ac 1
 vac_p ac_p 0 dc 0 ac 1
 
-x1 drive_n drive_p gate_n gate_p ref_follow_n ref_follow_p enb vdd_cell 0 nelpad_followers
+x1 drive_n drive_p gate_n gate_p fs_n fs_p ref_follow_n ref_follow_p enb vdd_cell 0 nelpad_followers
 
 * OUTPUT PAIR AND CM2 FIXTURES
 vsense_p vdd source_p 0
@@ -108,11 +108,11 @@ foreach level -0.5 0 $middle $high $top
   if distance > $gate_n_off
     set gate_n_off = "$&distance"
   end
-  let distance = -min(v(x1.fs_p), v(x1.fs_n)) * 1000
+  let distance = -min(v(fs_p), v(fs_n)) * 1000
   if distance > $well_low
     set well_low = "$&distance"
   end
-  let distance = (max(v(x1.fs_p), v(x1.fs_n)) - v(vdd)) * 1000
+  let distance = (max(v(fs_p), v(fs_n)) - v(vdd)) * 1000
   if distance > $well_high
     set well_high = "$&distance"
   end

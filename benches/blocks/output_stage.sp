@@ -10,8 +10,8 @@ vsrc src 0 dc {vdd/2} pulse({vdd/2-0.01} {vdd/2+0.01} 10u 20n 20n 10u 20u)
 rsrc src in 10k
 
 xin in fb drive_n drive_p ref_input vdd 0 nelpad_input_stage
-xfol drive_n drive_p gate_n gate_p ref_follow_n ref_follow_p enb vdd 0 nelpad_followers
-xout drive_n drive_p gate_n gate_p pad ref_class_ab vdd 0 nelpad_output_stage
+xfol drive_n drive_p gate_n gate_p fs_n fs_p ref_follow_n ref_follow_p enb vdd 0 nelpad_followers
+xout drive_n drive_p gate_n gate_p fs_n fs_p pad ref_class_ab vdd 0 nelpad_output_stage
 xpad pad fb vdd 0 nelpad_pad_network
 cload pad 0 {cl}
 

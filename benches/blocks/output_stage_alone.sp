@@ -50,7 +50,7 @@ vmeter_p meter_p meter 0
 xmeter_n meter_n gate_n 0 0 sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12
 vmeter_n meter meter_n 0
 
-xdut drive_n drive_p gate_n gate_p pad ref_class_ab vdd 0 nelpad_output_stage
+xdut drive_n drive_p gate_n gate_p gate_n gate_p pad ref_class_ab vdd 0 nelpad_output_stage
 
 .control
 
