@@ -471,3 +471,83 @@ Disabled currents and wells
      - within 10 mV of VDD, at VSS
 
 No well goes past a rail. At fast, 7 uA of the disabled supply current is the PMOS follower's subthreshold leakage (see the note on the followers while disabled) and the PAD current is the output devices' leakage.
+
+Review of the second build and of the enable change
+---------------------------------------------------
+
+The drawn build was reviewed again (S1 to S10), and so was the plan for enable, supply-good and the mux (P1 to P5). S4, S5 and S7 to S10 and P1 belong to the mux and model work and are on the pending list. The enable change that answers S1 to S3 (doc/architecture.md) was then read against the specification by a reviewer who had no part in it, with single operating-point runs of the kit's models; its five findings are E1 to E5. Figures name their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 40 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - Input at 0.4 V, EN rises after a long disable: PAD passed its final value by 310 mV at fast, 201 mV at tt and 140 mV at slow. Both drive nodes were released from their rails and the PMOS output ran unopposed while DRIVE_N climbed.
+     - serious
+     - While ENB is high the output gates sit at their off rails behind gate switches, and a replica loop on each follower's source holds each drive node where the output would carry about Iq. On release both outputs start near Iq with the drive nodes free (note on enable pre-bias). The plan's drain switches kicked the drive nodes through Cgd and were not kept. The excursion is now ENABLE_FIGURES.
+     - start-up bench at 0.4 V, VDD/2 and VDD-0.4 V, into 150 pF with 5 kOhm and into 10 pF alone, every corner (project row enable_excursion)
+   * - S2
+     - A 100 ns EN low restarted the whole sequence: PAD fell to 0.02 V and overshot 216 mV at tt.
+     - serious
+     - EN is filtered in the bias cell (2 pF discharged at 1 uA, read by a Schmitt trigger). A shorter low changes nothing; the shortest full disable is FILTER_FIGURES. A longer low, or one during X's hold, is a full disable followed by a full release.
+     - enable_glitch bench: 100 ns, 1 us, just past the filter, and a disable during the hold, both loads, every corner (project rows en_low_excursion and en_low_settling)
+   * - S3
+     - With EN tied to a supply ramping over 100 us or 1 ms, the loop was released before VDD gave it headroom and PAD passed 0.4 V by up to 191 mV at fast.
+     - serious
+     - nelpad_supply_good holds ACTIVE low until VDD passes its threshold (note on the supply-good detector). SUPPLY_FIGURES
+     - supply_ramp bench (project rows supply_excursion and supply_settling); blk_supply_good
+   * - S6
+     - The headroom deck stopped on extracted cells, and at slow the input stage's M11 and M9 were in triode and the parallel path's M2 had 15.5 mV.
+     - minor
+     - The deck finds devices by their connections in the simulated netlist and prints every margin (note on headroom at slow). M9 and M11 are in triode by design, as written beside them. M37 was brought to 51.6 mV at fast. M2_FIGURES
+     - ``make headroom`` (extracted and schematic), ``headroom_sweep``
+   * - P2
+     - Output gates held 0.1 V short of conduction leak 19 to 61 uA while disabled, and the PMOS still leads at release.
+     - serious
+     - The gates stay at their off rails; only the drive nodes are pre-biased, and only during the release delay, so the disabled current fell (DISABLED_FIGURES).
+     - start-up bench (disabled supply and PAD current), disabled bench
+   * - P3
+     - A short EN low drains PAD through the load.
+     - serious
+     - As S2: the filter keeps a low shorter than about 2 us away from the bias cell, the output stage and (later) the mux, which takes ACTIVE.
+     - enable_glitch bench
+   * - P4
+     - A threshold from the output stack alone releases the loop before the other stacks have headroom at slow.
+     - serious
+     - The threshold is set from the headroom sweep (note on headroom at slow). P4_FIGURES
+     - headroom_sweep; blk_supply_good with its mismatch run; function bench at the falling threshold
+   * - P5
+     - A 300 ns brown-out gives a short GOOD low that half resets the loop.
+     - serious
+     - Once GOOD falls it stays low for HOLD_FIGURE, so a dip always ends in a full release.
+     - supply_ramp bench (dips of 100 ns, 1 us and 10 us to 1.3 V); blk_supply_good (hold_us)
+   * - E1
+     - The threshold cannot meet its budget while the parallel path's tail M2 leaves saturation at 1.60 V at slow.
+     - serious
+     - E1_FIX
+     - headroom_sweep at slow; blk_supply_good
+   * - E2
+     - X's hold switch (nfet_01v8 1/0.15, its source on X_REF near 1 V) passed 2 nA at slow, so a disable after an overload would not reset X.
+     - serious
+     - The switch is a transmission gate of nfet_01v8_lvt 2/0.15 and pfet_01v8_lvt 2/0.35, 4.4 to 9.0 kOhm at slow with X 0.3 V either side of X_REF (operating points of the pair at ss, -40 C, 1.62 V), which equalises CX in about 80 ns.
+     - enable_glitch mode 3 (a full disable during the hold); E2 is not run from an overload
+   * - E3
+     - The filter had no stated margin at fast, and a low just past it gives a runt ACTIVE pulse that empties the release delay only in part.
+     - serious
+     - The filter's shortest full disable is measured at every corner (FILTER_FIGURES). E3_FIX
+     - enable_glitch bench (filter_us)
+   * - E4
+     - X's held level leaves PAD 38 to 42 mV above its value at fast until the hold ends; with 10 pF alone PAD comes from above, with 150 pF and 5 kOhm from below.
+     - serious
+     - Not mended. The offset sits above the final value at every input level at fast, so it counts only where PAD comes from below; the worst such case is 42.7 mV against 50 mV. Precharging X to its working level is the fix, left with its figure on the pending list.
+     - start-up and enable_glitch benches at fast
+   * - E5
+     - The gate switch is as large as the follower, and the follower gain at 2 MHz cannot show its pole; the follower wells float while disabled.
+     - minor
+     - The followers' block bench prints the gate pole: PMOS_POLE_FIGURES. The follower wells stay inside the rails while disabled (WELL_FIGURES).
+     - blk_followers (pole_p_mhz, well_below_vss_mv, well_above_vdd_mv); disabled bench

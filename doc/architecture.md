@@ -8,7 +8,8 @@ NELPAD is switched on by its EN pin and by the supply. The pin must be trustwort
 |---|---|---|
 | nelpad_supply_good | IBIAS VDD VSS GOOD | GOOD is low from VDD = 0 until VDD passes about 1.5 V, with about 50 mV of hysteresis; once it has been high and falls, it stays low for at least 5 us |
 | nelpad_bias | EN GOOD IBIAS ENB ACTIVE REF_* VDD VSS | EN filter, ACTIVE = filtered EN and GOOD, reference mirrors, release delay, ENB |
-| nelpad_followers | DRIVE_N DRIVE_P GATE_N GATE_P REF_FOLLOW_N REF_FOLLOW_P ENB VDD VSS | both followers, a series switch from each follower to its output gate, the gate pull-offs, and the drive-node pre-bias loops |
+| nelpad_followers | DRIVE_N DRIVE_P GATE_N GATE_P FS_N FS_P REF_FOLLOW_N REF_FOLLOW_P ENB VDD VSS | both followers, a series switch from each follower's source (FS_N, FS_P) to its output gate, the gate pull-offs, and the drive-node pre-bias loops |
+| nelpad_output_stage | DRIVE_N DRIVE_P GATE_N GATE_P FS_N FS_P PAD REF_CLASS_AB VDD VSS | as before, with the class-AB sense devices' gates on FS_N and FS_P |
 | nelpad_parallel_path | (unchanged) | X held at X_REF and the input tail off while ENB is high and for a further 1.8 us |
 
 ACTIVE is the filtered enable. The input mux that follows the buffer's first build will take it as its enable, so that a short EN low opens no channel either.
@@ -20,7 +21,7 @@ While the buffer is enabled, ENB is low. Each gate switch is closed, so each fol
 ## Release sequence
 
 1. EN rises with GOOD high, or GOOD rises with EN high. ACTIVE rises at once and every reference starts.
-2. For the release delay (about 1.8 us, 2 pF charged at 1 uA), ENB stays high. Both output gates are held at their off rails by the pull-offs, and the gate switches are open. Each follower runs into its own current source, and a replica of its output device (1/120 of the output device, on the follower's source) closes a loop onto the drive node with a 2 uA reference. The drive node settles where the follower's source would bias the output device at about 120 times 2 uA, near Iq, at every corner, because the replica and the follower are the same devices as the ones they stand for (follower drain at its rail, so its drain-induced barrier lowering is included).
+2. For the release delay (about 1.8 us, 2 pF charged at 1 uA), ENB stays high. Both output gates are held at their off rails by the pull-offs, and the gate switches are open. Each follower runs into its own current source, and a replica of its output device (one whole finger of it, on the follower's source) closes a loop onto the drive node, against a reference of Iq divided by the number of fingers (4 uA for the PMOS, 16 uA for the NMOS). The drive node settles where the follower's source would bias the output device near Iq at every corner, because the replica and the follower are the same devices as the ones they stand for (follower drain at its rail, so its drain-induced barrier lowering is included). The class-AB loop's sense devices take their gates from the followers' sources too, so the loop sees the pre-bias current and is in balance when ENB falls.
 3. ENB falls. The gate switches close and the pre-bias loops open. Each output gate moves from its rail to its follower's source within a few nanoseconds, and both output devices start near Iq together, with the drive nodes free. The Miller capacitors then limit PAD's slew, so even 10 pF alone is moved only as fast as the loop follows.
 4. The parallel path holds X at X_REF for a further 1.8 us, with its input tail off, so that the main loop alone brings PAD to its target and the integrator then removes the last few tens of millivolts from the side it is on.
 

@@ -22,4 +22,4 @@ More source-stepping steps give the true operating point at all three corners, w
 | slow | 0.951 | 0.951 |
 | fast | 0.954 | 0.954 |
 
-Until the bench or the configuration sets itl6, the row fails at fast on the extracted cell.
+The bench now sets itl6 = 200, and the row is met at every corner on the extracted cell (`signoff run signoff/nelpad_followers.toml`).

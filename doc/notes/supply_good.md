@@ -62,3 +62,9 @@ Fix:
 - M40 sets MEM only while ABOVE is high, and M41 keeps the timer sink on until MEM is set, so that leakage through the set devices cannot charge TIMER on a slow ramp at fast.
 
 From `signoff sim signoff/nelpad.toml blk_supply_good --corner tt,slow,fast -j 3` on this cut, GOOD rises 0.059, 0.065 and 0.053 us after the threshold on the 1 us ramp (tt, slow, fast), and the holds after the dips are 7.47, 7.94 and 8.50 us. The thresholds did not move. On the 200 us ramp at fast GOOD still rises 5.9 us after the threshold. A run of that ramp with MEM and TIMER saved shows why: while VDD is under 0.35 V the cell has no bias, its logic nodes follow leakage, and MEM is set at VDD = 0.1 V, so TIMER follows VDD and the first crossing starts a full hold. A slow ramp at fast therefore waits about 6 us longer, which costs only time.
+
+## Operating point with EN high
+
+With the supply-good cell in the buffer and EN high, ngspice's operating point failed in every bench that starts enabled: Newton iteration, gmin stepping and source stepping all failed, and the transient fallback stopped after its default 10 us, inside X's hold, with PAD 14 to 76 mV from IN and X at X_REF. Runs of single operating points on copies of the netlists traced it to the comparator's hysteresis: without it, or with an ideal GOOD, gmin stepping completes as it did before. Along a gmin or source step the comparator crosses its bistable window, and with EN high the whole buffer is released at that step, which the solver cannot follow. Gating the hysteresis with GOOD, with MEM, or a nodeset on the comparator output did not help.
+
+The configuration now sets a 40 us transient fallback in sign-off's start-up file (`optran 1 1 1 50n 40u 0`), long enough for the release delay and X's hold to run out, so that every bench starts from a settled buffer (PAD within 0.2 mV of IN at typical in a single run). Benches that start disabled converge as before. Sign-off notes where a bench's operating point came from the fallback.
