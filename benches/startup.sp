@@ -1,5 +1,8 @@
 * NELPAD start-up: VDD ramp with EN tied to VDD, and EN rising after a long disable, into 150 pF with 5 kOhm and into 10 pF alone, at three input levels; disabled currents
 .include $ROOT/spice/nelpad.spice
+* Gear integration: the release edges last about 3 ns, and trapezoidal integration at a 5 ns
+* step rang numerically by up to 47 mV into 10 pF where a 1 ns step shows none.
+.option method=gear
 .param mode=0
 .param level=1
 .param heavy=1

@@ -1,5 +1,8 @@
 * NELPAD supply ramps and dips: VDD from 0 V in 1 us, 11 us and 100 us with EN tied to VDD, and dips from 1.62 V to 1.3 V for 100 ns, 1 us and 10 us, into 150 pF with 5 kOhm, at 0.4 V and VDD-0.4 V
 .include $ROOT/spice/nelpad.spice
+* Gear integration: the release edges last about 3 ns, and trapezoidal integration at a 5 ns
+* step rang numerically by up to 47 mV into 10 pF where a 1 ns step shows none.
+.option method=gear
 .param ramp=1u
 .param dip=0
 .param level=0

@@ -1,5 +1,8 @@
 * NELPAD 1 ms supply ramp: VDD from 0 V in 1 ms with EN tied to VDD, into 150 pF with 5 kOhm, at 0.4 V and VDD-0.4 V
 .include $ROOT/spice/nelpad.spice
+* Gear integration: the release edges last about 3 ns, and trapezoidal integration at a 5 ns
+* step rang numerically by up to 47 mV into 10 pF where a 1 ns step shows none.
+.option method=gear
 .param level=0
 
 vdd vdd 0 pwl(0 0 10u 0 1.01m {vdd})
