@@ -54,7 +54,7 @@ $(VENV)/requirements.txt: requirements.txt
 
 # The venv's python3 comes first on PATH, for the tests and for the post scripts and command benches that signoff runs
 # as python3 -m nelpad.... Any exit of pytest but 0 fails, its 5 (no test collected) too.
-test check: export PATH := $(VENV_PATH)
+test check model-map datasheet supply-ramp-long: export PATH := $(VENV_PATH)
 
 test: venv
 	python3 -m pytest -q tests
@@ -80,8 +80,8 @@ signoff: netlist layout
 check: venv netlist layout pending test signoff
 
 # The 1 ms supply ramp outside CI, at every corner.
-supply-ramp-long: netlist layout venv
-	PATH=$(VENV_PATH) signoff sim $(CONFIG) supply_ramp_long --corner tt,slow,fast -j 3 --out build/supply-ramp-long
+supply-ramp-long: venv netlist layout
+	signoff sim $(CONFIG) supply_ramp_long --corner tt,slow,fast -j 3 --out build/supply-ramp-long
 
 # Mismatch outside CI: offset, X against the rails, Iq and power, from the schematics.
 mismatch: netlist
@@ -97,7 +97,7 @@ crossings: netlist
 # One call takes all corners, since each call empties its run folder.
 CORNERS := tt,slow,fast
 
-model-map: netlist layout
+model-map: venv netlist layout
 	signoff sim $(CONFIG) model peaking_map --corner $(CORNERS) -j 8 --out build/model-map
 	python3 tools/model_map.py build/model-map doc
 

@@ -475,7 +475,7 @@ No well goes past a rail. At fast, 7 uA of the disabled supply current is the PM
 Review of the second build and of the enable change
 ---------------------------------------------------
 
-The drawn build was reviewed again (S1 to S10), and so was the plan for enable, supply-good and the mux (P1 to P5). S4, S5 and S7 to S10 and P1 belong to the mux and model work and are on the pending list. The enable change that answers S1 to S3 (doc/architecture.md) was then read against the specification by a reviewer who had no part in it, with single operating-point runs of the kit's models; its five findings are E1 to E5. Figures name their runs.
+The drawn build was reviewed again (S1 to S10), and so was the plan for enable, supply-good and the mux (P1 to P5). The rows below cover S1 to S3, S6 and P2 to P5; S4, S5 and S7 to S10 and P1 belong to the mux and model work and stand on the pending list. The enable change that answers them (doc/architecture.md) was then read against the specification by a reviewer who had no part in it, with single operating-point runs of the kit's models; its five findings are E1 to E5. Unless a row names another run, figures are from ``make check`` on commit 3db1e76, drawn cells extracted. The excursion is PAD's largest distance from its final value once it has first come within 1 mV of it after the release.
 
 .. list-table::
    :header-rows: 1
@@ -487,67 +487,97 @@ The drawn build was reviewed again (S1 to S10), and so was the plan for enable, 
      - Fix, or reason for none
      - Covered by
    * - S1
-     - Input at 0.4 V, EN rises after a long disable: PAD passed its final value by 310 mV at fast, 201 mV at tt and 140 mV at slow. Both drive nodes were released from their rails and the PMOS output ran unopposed while DRIVE_N climbed.
+     - Input at 0.4 V, EN rises after a long disable: PAD passed its final value by 310 mV at fast, 201 mV at tt and 140 mV at slow, since both drive nodes were released from their rails and the PMOS output ran unopposed while DRIVE_N climbed.
      - serious
-     - While ENB is high the output gates sit at their off rails behind gate switches, and a replica loop on each follower's source holds each drive node where the output would carry about Iq. On release both outputs start near Iq with the drive nodes free (note on enable pre-bias). The plan's drain switches kicked the drive nodes through Cgd and were not kept. The excursion is now ENABLE_FIGURES.
-     - start-up bench at 0.4 V, VDD/2 and VDD-0.4 V, into 150 pF with 5 kOhm and into 10 pF alone, every corner (project row enable_excursion)
+     - While ENB is high the output gates sit at their off rails behind gate switches, and a replica loop on each follower's source (one output finger at Iq over the finger count) holds each drive node where the output carries about Iq. The class-AB sense gates take the followers' sources, so that loop is balanced at release (notes on enable pre-bias and on X's hold offset). The excursion after power-up and after a long disable is now at most 10.8 mV at tt, 12.1 mV at slow and 21.0 mV at fast, over 0.4 V, VDD/2 and VDD-0.4 V, 150 pF with 5 kOhm and 10 pF alone.
+     - start-up bench (project row enable_excursion, met and off the pending list)
    * - S2
      - A 100 ns EN low restarted the whole sequence: PAD fell to 0.02 V and overshot 216 mV at tt.
      - serious
-     - EN is filtered in the bias cell (2 pF discharged at 1 uA, read by a Schmitt trigger). A shorter low changes nothing; the shortest full disable is FILTER_FIGURES. A longer low, or one during X's hold, is a full disable followed by a full release.
-     - enable_glitch bench: 100 ns, 1 us, just past the filter, and a disable during the hold, both loads, every corner (project rows en_low_excursion and en_low_settling)
+     - EN is filtered in the bias cell (2 pF discharged at 1 uA from IBIAS, read by a Schmitt trigger). The shortest full disable is 2.43 us at tt, 3.17 us at slow and 1.96 us at fast. A 100 ns or 1 us low now leaves PAD within 0.2 mV. A low just past the filter, a runt 5 ns past it, and a full disable during X's hold end in a full release, with at most 14.9, 12.6 and 21.1 mV of excursion at tt, slow and fast and PAD back within 1 mV at most 7.2 us after EN returns.
+     - enable_glitch bench (project rows en_low_excursion and en_low_settling)
    * - S3
-     - With EN tied to a supply ramping over 100 us or 1 ms, the loop was released before VDD gave it headroom and PAD passed 0.4 V by up to 191 mV at fast.
+     - With EN tied to a supply ramping over 100 us or 1 ms, the loop was released before VDD gave it headroom, and PAD passed 0.4 V by up to 191 mV at fast.
      - serious
-     - nelpad_supply_good holds ACTIVE low until VDD passes its threshold (note on the supply-good detector). SUPPLY_FIGURES
-     - supply_ramp bench (project rows supply_excursion and supply_settling); blk_supply_good
+     - nelpad_supply_good keeps ACTIVE low until VDD passes about 1.5 V (note on the supply-good detector). Ramps of 1, 11 and 100 us and dips to 1.3 V of 100 ns, 1 us and 10 us now give at most 10.3, 5.6 and 16.4 mV of excursion at tt, slow and fast, and PAD is within 1 mV at most 15.0 us after the ramp or dip ends. The 1 ms ramp is in the table below.
+     - supply_ramp bench (project rows supply_excursion and supply_settling); ``make supply-ramp-long``; blk_supply_good
    * - S6
      - The headroom deck stopped on extracted cells, and at slow the input stage's M11 and M9 were in triode and the parallel path's M2 had 15.5 mV.
      - minor
-     - The deck finds devices by their connections in the simulated netlist and prints every margin (note on headroom at slow). M9 and M11 are in triode by design, as written beside them. M37 was brought to 51.6 mV at fast. M2_FIGURES
-     - ``make headroom`` (extracted and schematic), ``headroom_sweep``
+     - The deck finds devices by their connections in the simulated netlist and prints every margin (note on headroom at slow). M9 and M11 are in triode by design, as written beside them. M37 has 51.6 mV at fast. An lvt switch reference gives M2 164 mV at slow, where it leaves saturation at 1.445 V instead of 1.601 V; the NMOS pair's tail M19 then keeps 24 mV at slow with IN at 0.4 V, where it carries 1.4% of the tail, with that reason beside it.
+     - ``make headroom`` (extracted and schematic); headroom_sweep
    * - P2
      - Output gates held 0.1 V short of conduction leak 19 to 61 uA while disabled, and the PMOS still leads at release.
      - serious
-     - The gates stay at their off rails; only the drive nodes are pre-biased, and only during the release delay, so the disabled current fell (DISABLED_FIGURES).
-     - start-up bench (disabled supply and PAD current), disabled bench
+     - The gates stay at their off rails, and the drive nodes are pre-biased only during the release delay, when the references run. The disabled supply current fell from 24.0 to 21.2 uA at fast (10.8 uA at slow, 11.1 uA at tt, with the 10 uA in IBIAS) and PAD's leakage from 5.4 to 4.6 uA at fast.
+     - start-up bench (disabled supply and PAD current); disabled bench
    * - P3
      - A short EN low drains PAD through the load.
      - serious
-     - As S2: the filter keeps a low shorter than about 2 us away from the bias cell, the output stage and (later) the mux, which takes ACTIVE.
+     - As S2. The filtered enable ACTIVE is a port of the bias cell, for the mux to take.
      - enable_glitch bench
    * - P4
-     - A threshold from the output stack alone releases the loop before the other stacks have headroom at slow.
+     - A threshold copied from the output stack alone releases the loop before the other stacks have headroom at slow.
      - serious
-     - The threshold is set from the headroom sweep (note on headroom at slow). P4_FIGURES
-     - headroom_sweep; blk_supply_good with its mismatch run; function bench at the falling threshold
+     - The stacks that need the most supply lose 50 mV at 1.50 to 1.58 V and 0 mV at 1.45 to 1.52 V at slow (headroom sweep), a spread that a copied stack would carry into the threshold. The detector compares VDD with a long PMOS's Vsg instead, which sits at 1.47 to 1.50 V at every corner. Rising threshold plus three sigma plus hysteresis is 1.579, 1.586 and 1.567 V at tt, slow and fast, and the falling threshold less three sigma is 1.392, 1.409 and 1.369 V, above the 1.34 V where the function row still holds at slow (50 samples a corner).
+     - blk_supply_good with its mismatch run; headroom_sweep; function bench at reduced VDD
    * - P5
      - A 300 ns brown-out gives a short GOOD low that half resets the loop.
      - serious
-     - Once GOOD falls it stays low for HOLD_FIGURE, so a dip always ends in a full release.
-     - supply_ramp bench (dips of 100 ns, 1 us and 10 us to 1.3 V); blk_supply_good (hold_us)
+     - Once GOOD has been high and falls, it stays low for 7.5, 7.9 and 8.5 us after VDD is back (tt, slow, fast), longer than the release delay plus X's hold. At power-up GOOD rises within 0.07 us of the threshold, so the start-up row keeps its 10 us (at most 5.8 us).
+     - supply_ramp bench (dips); blk_supply_good (hold_us, hold_start_us)
    * - E1
      - The threshold cannot meet its budget while the parallel path's tail M2 leaves saturation at 1.60 V at slow.
      - serious
-     - E1_FIX
+     - M2 now leaves saturation at 1.445 V at slow (S6), and the budget holds at every corner (P4). The input stage's M10 and M41 still leave saturation at 1.52 and 1.50 V at slow, above the lowest falling threshold, and the function row holds there, so no stack that sets the function winds up.
      - headroom_sweep at slow; blk_supply_good
    * - E2
      - X's hold switch (nfet_01v8 1/0.15, its source on X_REF near 1 V) passed 2 nA at slow, so a disable after an overload would not reset X.
      - serious
-     - The switch is a transmission gate of nfet_01v8_lvt 2/0.15 and pfet_01v8_lvt 2/0.35, 4.4 to 9.0 kOhm at slow with X 0.3 V either side of X_REF (operating points of the pair at ss, -40 C, 1.62 V), which equalises CX in about 80 ns.
-     - enable_glitch mode 3 (a full disable during the hold); E2 is not run from an overload
+     - The switch is a transmission gate of nfet_01v8_lvt 2/0.15 and pfet_01v8_lvt 2/0.35, 4.4 to 9.0 kOhm at slow with X 0.3 V either side of X_REF (operating points of the pair at ss, -40 C, 1.62 V), which equalises CX in about 80 ns. No bench starts from an overload.
+     - enable_glitch mode 3 (a full disable during the hold)
    * - E3
      - The filter had no stated margin at fast, and a low just past it gives a runt ACTIVE pulse that empties the release delay only in part.
      - serious
-     - The filter's shortest full disable is measured at every corner (FILTER_FIGURES). E3_FIX
-     - enable_glitch bench (filter_us)
+     - The filter's shortest full disable is stated per corner (S2), at least 1.96 us at fast. The runt case (EN back 5 ns after the filter runs out) is a bench case at every corner and ends in a full release with at most 21.1 mV of excursion. The filter's spread under mismatch has not been run.
+     - enable_glitch bench (filter_us, mode 4)
    * - E4
-     - X's held level leaves PAD 38 to 42 mV above its value at fast until the hold ends; with 10 pF alone PAD comes from above, with 150 pF and 5 kOhm from below.
+     - X's held level left PAD 38 to 42 mV above its value at fast until the hold ended, so one of the two loads saw the offset as excursion.
      - serious
-     - Not mended. The offset sits above the final value at every input level at fast, so it counts only where PAD comes from below; the worst such case is 42.7 mV against 50 mV. Precharging X to its working level is the fix, left with its figure on the pending list.
-     - start-up and enable_glitch benches at fast
+     - The X_REF-side tail of the parallel path's output pair is 4% narrower, so the held level sits near X's working level; the offset during the hold is now 21 mV above at fast and 16 mV below at slow in scratch runs (note on X's hold offset). It still moves with the main loop's mismatch, which no bench runs.
+     - start-up and enable_glitch benches
    * - E5
-     - The gate switch is as large as the follower, and the follower gain at 2 MHz cannot show its pole; the follower wells float while disabled.
+     - The gate switch is as large as the follower, the follower gain at 2 MHz cannot show its pole, and the follower wells float while disabled.
      - minor
-     - The followers' block bench prints the gate pole: PMOS_POLE_FIGURES. The follower wells stay inside the rails while disabled (WELL_FIGURES).
-     - blk_followers (pole_p_mhz, well_below_vss_mv, well_above_vdd_mv); disabled bench
+     - blk_followers prints the gate pole. The PMOS pole was 36, 43 and 30 MHz at tt, slow and fast on the schematic before the switches, and is 27.5, 32.0 and 23.7 MHz on the extracted cell now (``signoff sim signoff/nelpad.toml blk_followers`` on commit 3db1e76), against 10 fu = 19 MHz at fast with 150 pF (loopgain bench, fu 1.91 MHz). The stability and peaking rows judge it: 12.7% and 0.75 dB at worst. The follower wells are FS_P and FS_N; with PAD forced 0.5 V past either rail while disabled they stay inside the rails at every corner (well_below_vss_mv and well_above_vdd_mv of the same run, 0 mV).
+     - blk_followers (pole_p_mhz); disabled bench
+
+Further cases met while building the change, each with its note:
+
+- The drain switches of the plan kicked the drive nodes through the followers' Cgd and threw 10 pF 140 to 210 mV past its value (note on enable pre-bias).
+- A regular-threshold PMOS gate switch barely conducted at slow and the buffer rang at 27 mV peak to peak with 5 kOhm at VDD-0.4 V (note on enable pre-bias).
+- With EN high the operating point no longer converged, because the supply-good comparator's hysteresis is a fold that gmin and source stepping cannot follow; the configuration sets a 40 us transient fallback, and sign-off notes every bench whose operating point came from it (note on the supply-good detector).
+- Trapezoidal integration at a 5 ns step rang numerically at the 3 ns release edge, by up to 47 mV into 10 pF, where a 1 ns step shows none; the mode-change benches use Gear integration.
+- On a slow ramp at fast the supply-good cell's logic follows leakage below 0.35 V, so a hold follows the first crossing and the release comes about 6 us later (note on the supply-good detector).
+
+The 1 ms ramp runs outside CI (``make supply-ramp-long``, on commit 3db1e76, drawn cells extracted), into 150 pF with 5 kOhm with EN tied to VDD. PAD is within 1 mV of its value before the ramp ends in every case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - VDD at the release
+     - 1.49 V
+     - 1.50 V
+     - 1.48 V
+   * - excursion at 0.4 V
+     - 3.0 mV
+     - 1.0 mV
+     - 8.6 mV
+   * - excursion at VDD-0.4 V
+     - 1.0 mV
+     - 1.0 mV
+     - 29.7 mV

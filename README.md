@@ -25,30 +25,40 @@ The buffer is released in one sequence, whether by EN or by the supply (doc/arch
 ## Results
 
 <!-- results begin -->
-From `signoff run signoff/nelpad.toml` on commit e7d4e0d: nelpad_input_stage, nelpad_followers, nelpad_output_stage from their extracted layouts, nelpad_bias, nelpad_parallel_path, nelpad_pad_network as schematics with estimated wire loads. The Status column is sign-off's own wording; the Netlists column says what each row simulated.
+From `signoff run signoff/nelpad.toml` on commit 3db1e76: nelpad_input_stage, nelpad_followers, nelpad_output_stage from their extracted layouts, nelpad_bias, nelpad_parallel_path, nelpad_pad_network, nelpad_supply_good as schematics with estimated wire loads. The Status column is sign-off's own wording; the Netlists column says what each row simulated.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
-| Peaking, 10 to 150 pF alone and with 5 kOhm, at 0.4 V, VDD/2 and VDD-0.4 V | at most 3 | 0.665 | dB | fast | 0.469 | 0.665 | met on the schematic | 3 extracted, 3 schematic |
-| -3 dB bandwidth into 50 pF at VDD/2 | at least 1 | 2.4327 | MHz | slow | 2.4327 | 3.0587 | met on the schematic | 3 extracted, 3 schematic |
-| Rejection of VDD at 10 kHz | at least 40 | 49.618 | dB | slow | 49.618 | 54.349 | met on the schematic | 3 extracted, 3 schematic |
-| Rejection of VSS at 10 kHz | at least 40 | 49.318 | dB | slow | 49.318 | 55.903 | met on the schematic | 3 extracted, 3 schematic |
-| THD, 10 kHz 1.0 Vpp at VDD/2 into 5 kOhm with 100 pF | at most -54 | -75.416 | dB | fast | -77.236 | -75.416 | met on the schematic | 3 extracted, 3 schematic |
-| Input offset standard deviation at 0.9 V, untrimmed | at most 2.5 | 1.601 | mV | tt, sigma of 200 samples | 1.601 | 1.601 | met on the schematic | 3 extracted, 3 schematic |
-| Quiescent power, enabled and unloaded | at most 0.9 | 0.60108 | mW | tt | 0.60108 | 0.60108 | met on the schematic | 3 extracted, 3 schematic |
-| Largest compensation capacitor over the Cgs of its output device | at most 1 | 0.77219 |  | tt | 0.33488 | 0.77219 | met on the schematic | 3 extracted, 3 schematic |
-| Settled tracking error, 0.4 V to VDD-0.4 V into 5 kOhm with 50 pF | at most 5 | 0.2565 | mV | tt | 0.087 | 0.2565 | met on the schematic | 3 extracted, 3 schematic |
-| Settled tracking error, 0.4 V to VDD-0.4 V into 5 kOhm with 50 pF | at most 5 | 0.2565 | mV | tt | 0.0543 | 0.2565 | met on the schematic | 3 extracted, 3 schematic |
-| Small-step overshoot, unloaded, 10 pF and 150 pF, each alone and with 5 kOhm | at most 25 | 11.219 | % | fast | 4.8269 | 11.219 | met on the schematic | 3 extracted, 3 schematic |
-| Settling within 5 mV after power-up and after enable | at most 10 | 5.9651 | us | tt | 3.7142 | 5.9651 | met on the schematic | 3 extracted, 3 schematic |
-| Model against transistors, unloaded closed-loop Zout at 100 kHz | at most 20 | 1.771 | % | fast | 0.937 | 1.771 | met on the schematic | 3 extracted, 3 schematic |
-| Rejection of VDD at 1 MHz | at least 20 | 8.941 | dB | slow | 8.941 | 10.51 | missed on the schematic (stretch) | 3 extracted, 3 schematic |
-| Rejection of VSS at 1 MHz | at least 20 | 12.869 | dB | slow | 12.869 | 13.726 | missed on the schematic (stretch) | 3 extracted, 3 schematic |
-| Peaking up to 1 nF | at most 6 | 6.345 | dB | tt | 5.167 | 6.345 | missed on the schematic (stretch) | 3 extracted, 3 schematic |
-| PAD past its final value after power-up and after enable, at 0.4 V, VDD/2 and VDD-0.4 V | at most 50 | 309.71 | mV | fast | 4.973 | 309.71 | missed on the schematic | 3 extracted, 3 schematic |
+| Peaking, 10 to 150 pF alone and with 5 kOhm, at 0.4 V, VDD/2 and VDD-0.4 V | at most 3 | 0.746 | dB | fast | 0.452 | 0.746 | met on the schematic | 3 extracted, 4 schematic |
+| -3 dB bandwidth into 50 pF at VDD/2 | at least 1 | 2.4544 | MHz | slow | 2.4544 | 3.1164 | met on the schematic | 3 extracted, 4 schematic |
+| Rejection of VDD at 10 kHz | at least 40 | 50.128 | dB | slow | 50.128 | 55.048 | met on the schematic | 3 extracted, 4 schematic |
+| Rejection of VSS at 10 kHz | at least 40 | 50.74 | dB | slow | 50.74 | 56.791 | met on the schematic | 3 extracted, 4 schematic |
+| THD, 10 kHz 1.0 Vpp at VDD/2 into 5 kOhm with 100 pF | at most -54 | -76.554 | dB | tt | -79.153 | -76.554 | met on the schematic | 3 extracted, 4 schematic |
+| Input offset standard deviation at 0.9 V, untrimmed | at most 2.5 | 1.8044 | mV | tt, sigma of 200 samples | 1.8044 | 1.8044 | met on the schematic | 3 extracted, 4 schematic |
+| Quiescent power, enabled and unloaded | at most 0.9 | 0.60182 | mW | tt | 0.60182 | 0.60182 | met on the schematic | 3 extracted, 4 schematic |
+| Largest compensation capacitor over the Cgs of its output device | at most 1 | 0.77223 |  | tt | 0.33492 | 0.77223 | met on the schematic | 3 extracted, 4 schematic |
+| Settled tracking error, 0.4 V to VDD-0.4 V into 5 kOhm with 50 pF | at most 5 | 0.2199 | mV | tt | 0.079 | 0.2199 | met on the schematic | 3 extracted, 4 schematic |
+| Settled tracking error, 0.4 V to VDD-0.4 V into 5 kOhm with 50 pF | at most 5 | 0.2199 | mV | tt | 0.0242 | 0.2199 | met on the schematic | 3 extracted, 4 schematic |
+| Small-step overshoot, unloaded, 10 pF and 150 pF, each alone and with 5 kOhm | at most 25 | 12.719 | % | fast | 4.4702 | 12.719 | met on the schematic | 3 extracted, 4 schematic |
+| Settling within 5 mV after power-up and after enable | at most 10 | 5.7864 | us | slow | 2.8054 | 5.7864 | met on the schematic | 3 extracted, 4 schematic |
+| Model against transistors, unloaded closed-loop Zout at 100 kHz | at most 20 | 1.789 | % | fast | 0.031 | 1.789 | met on the schematic | 3 extracted, 4 schematic |
+| Rejection of VDD at 1 MHz | at least 20 | 9.158 | dB | slow | 9.158 | 10.808 | missed on the schematic (stretch) | 3 extracted, 4 schematic |
+| Rejection of VSS at 1 MHz | at least 20 | 12.488 | dB | slow | 12.488 | 13.269 | missed on the schematic (stretch) | 3 extracted, 4 schematic |
+| Peaking up to 1 nF | at most 6 | 6.79 | dB | tt | 5.47 | 6.79 | missed on the schematic (stretch) | 3 extracted, 4 schematic |
+| Settled error at PAD, each input selected in turn with the other three at other levels, into 5 kOhm with 50 pF | at most 5 |  | mV |  |  |  | not measured | 3 extracted, 4 schematic |
+| Settled error at PAD, each input selected in turn with the other three at other levels, into 5 kOhm with 50 pF | at most 5 |  | mV |  |  |  | not measured | 3 extracted, 4 schematic |
+| Rejection of VDD at 10 kHz through the mux, worst selected input | at least 40 |  | dB |  |  |  | not measured | 3 extracted, 4 schematic |
+| Rejection of VSS at 10 kHz through the mux, worst selected input | at least 40 |  | dB |  |  |  | not measured | 3 extracted, 4 schematic |
+| Rejection of VDD at 1 MHz through the mux | at least 20 |  | dB |  |  |  | not measured (stretch) | 3 extracted, 4 schematic |
+| Rejection of VSS at 1 MHz through the mux | at least 20 |  | dB |  |  |  | not measured (stretch) | 3 extracted, 4 schematic |
+| PAD past its final value from the release on, after power-up and after a long disable, at 0.4 V, VDD/2 and VDD-0.4 V, into 150 pF with 5 kOhm and into 10 pF alone | at most 50 | 21.038 | mV | fast | 0.99583 | 21.038 | met on the schematic | 3 extracted, 4 schematic |
+| PAD past its final value after EN lows of 100 ns, 1 us, just past the EN filter and 5 ns past it, and a disable during X's hold, at 0.4 V and VDD-0.4 V, both loads | at most 50 | 21.064 | mV | fast | 0.053018 | 21.064 | met on the schematic | 3 extracted, 4 schematic |
+| PAD back within 1 mV after the same EN lows, timed from EN high again | at most 10 | 7.1633 | us | slow | 0 | 7.1633 | met on the schematic | 3 extracted, 4 schematic |
+| PAD past its final value with EN tied to VDD, VDD ramped from 0 V in 1, 11 and 100 us and dipped from 1.62 V to 1.3 V for 100 ns, 1 us and 10 us, at 0.4 V and VDD-0.4 V into 150 pF with 5 kOhm | at most 50 | 16.376 | mV | fast | 0.99063 | 16.376 | met on the schematic | 3 extracted, 4 schematic |
+| PAD within 1 mV of its final value after the same ramps and dips, timed from the end of the ramp or dip | at most 20 | 15.037 | us | slow | 0 | 15.037 | met on the schematic | 3 extracted, 4 schematic |
 <!-- results end -->
 
-The input stage, the followers and the output stage are drawn in Magic, and every whole-buffer bench simulates their extracted netlists. The bias cell, the parallel path and the pad network are still schematics with estimated wire loads. Each drawn cell also signs off alone in its own configuration (`signoff/nelpad_input_stage.toml`, `signoff/nelpad_followers.toml`, `signoff/nelpad_output_stage.toml`), with both DRC decks, LVS and one row of its own on the extracted netlist. Rows that miss are listed with their measured figures in `signoff/pending`, which CI prints.
+The input stage, the followers and the output stage are drawn in Magic, and every whole-buffer bench simulates their extracted netlists. The bias cell, the supply-good detector, the parallel path and the pad network are still schematics with estimated wire loads. Each drawn cell also signs off alone in its own configuration (`signoff/nelpad_input_stage.toml`, `signoff/nelpad_followers.toml`, `signoff/nelpad_output_stage.toml`), with both DRC decks, LVS and one row of its own on the extracted netlist. Rows that miss are listed with their measured figures in `signoff/pending`, which CI prints.
 
 | Drawn cell | Layout |
 |---|---|
@@ -58,7 +68,7 @@ The input stage, the followers and the output stage are drawn in Magic, and ever
 
 A Python model (`nelpad/model.py`) describes the buffer's small-signal loop node by node. The model bench (`python3 -m nelpad.agreement`, run by sign-off at every corner) simulates each block alone at the whole buffer's operating point, takes the model's transconductances, conductances and capacitances from those runs, and compares the model's unloaded |Zout| at 100 kHz with the whole buffer's. From the same parameters the model maps peaking from 1 pF to 10 nF and gives the offset sigma, the input noise and the supply rejection split by block. The datasheet (`doc/datasheet.md`) collects the figures and the main curves.
 
-The specification asks for no logic, so there is no logic bench, no OpenROAD flow and no logic fault. The planted faults are two circuit slips (`tests/faults/class_ab_reference_decimal.patch`, caught by the power row, and `tests/faults/parallel_path_cx_decimal.patch`, which moves the model's |Zout| and peaking and is caught by the stability row) and one layout slip (`tests/faults/followers_gate_via_missing.patch`, caught by LVS).
+The enable filter and the supply-good detector are transistor circuits inside their cells, and the specification asks for no logic, so there is no logic bench, no OpenROAD flow and no logic fault. The planted faults are two circuit slips (`tests/faults/class_ab_reference_decimal.patch`, caught by the power row, and `tests/faults/parallel_path_cx_decimal.patch`, which moves the model's |Zout| and peaking and is caught by the stability row) and one layout slip (`tests/faults/followers_gate_via_missing.patch`, caught by LVS).
 
 ## Set-up
 
@@ -74,7 +84,8 @@ These targets serve design work and are not part of CI:
 | Target | What it runs |
 |---|---|
 | `make blocks` | each block bench at typical, on the schematics |
-| `make headroom` | the headroom deck at three corners: every drive, gate and bias node with its margin to the rails, and each conducting device's margin above saturation |
+| `make headroom` | the headroom deck at three corners, on the extracted cells and on the schematics: every drive, gate and bias node with its margin to the rails, and each conducting device's margin above saturation |
+| `make supply-ramp-long` | the 1 ms supply ramp with EN tied to VDD at three corners, too long for CI |
 | `make mismatch` | 400 mismatch samples at typical and 100 each at slow and fast: offset, the parallel path's node X against the rails, quiescent current and power |
 | `make crossings` | each block's shortest bench and the function bench at the crossings of process, supply, temperature and passives in `benches/crossings.toml` |
 | `make pictures` | the layout pictures in `doc/`, written by `tools/render_layout.py` from the extracted GDS |
@@ -90,7 +101,7 @@ The project needs the SKY130 kit under `PDK_ROOT`, ngspice, xschem, Magic, KLayo
 | `xschem/` | leaf cells as xschem schematics with their symbols |
 | `spice/nelpad.spice` | the top cell, hand-written SPICE |
 | `layout/` | one Magic Tcl script for each drawn cell |
-| `benches/` | one ngspice deck a specification row, design decks (headroom, loop gain, mismatch, disabled states), block benches in `benches/blocks/`, and the crossings configuration |
+| `benches/` | one ngspice deck a specification row, the mode-change decks (start-up, EN lows, supply ramps and dips), design decks (headroom and its supply sweep, loop gain, mismatch, disabled states), block benches in `benches/blocks/`, and the crossings configuration |
 | `nelpad/` | measurement of peaking, supply rejection, THD, saturation margins and the compensation ratio from what the benches write, and the small-signal model (`model.py`) with its parameters from block simulations (`blocks.py`, run by the model bench `agreement.py`) |
 | `tests/` | tests of the measurement code with known answers, cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
