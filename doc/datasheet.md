@@ -30,36 +30,46 @@ The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resisto
 
 ## Specification
 
-The table is written by `tools/datasheet.py` from the sign-off report of the commit it names. The input stage, the followers and the output stage are simulated from their extracted layouts, and the bias cell, the parallel path and the pad network from their schematics with estimated wire loads, so a transistor figure reads "extracted core". The model row compares the model with those same netlists.
+The table is written by `tools/datasheet.py` from the sign-off report of the commit it names. The input stage, the followers and the output stage are simulated from their extracted layouts, and the bias cell, the supply-good detector, the parallel path and the pad network from their schematics with estimated wire loads, so a transistor figure reads "extracted core". The mux rows are not built yet and read "not measured". The model row compares the model with those same netlists.
 
 <!-- specification begin -->
-From `make check` (sign-off of every configuration, as CI runs it) on commit e7d4e0d.
+From `make check` (sign-off of every configuration, as CI runs it) on commit 3db1e76.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Peaking, 10 to 150 pF alone and with 5 kOhm, at 0.4 V, VDD/2 and VDD-0.4 V | at most 3 | 0.665 | dB | fast | 0.469 | 0.665 | met on the schematic | extracted core |
-| -3 dB bandwidth into 50 pF at VDD/2 | at least 1 | 2.4327 | MHz | slow | 2.4327 | 3.0587 | met on the schematic | extracted core |
-| Rejection of VDD at 10 kHz | at least 40 | 49.618 | dB | slow | 49.618 | 54.349 | met on the schematic | extracted core |
-| Rejection of VSS at 10 kHz | at least 40 | 49.318 | dB | slow | 49.318 | 55.903 | met on the schematic | extracted core |
-| THD, 10 kHz 1.0 Vpp at VDD/2 into 5 kOhm with 100 pF | at most -54 | -75.416 | dB | fast | -77.236 | -75.416 | met on the schematic | extracted core |
-| Input offset standard deviation at 0.9 V, untrimmed | at most 2.5 | 1.601 | mV | tt, sigma of 200 samples | 1.601 | 1.601 | met on the schematic | extracted core |
-| Quiescent power, enabled and unloaded | at most 0.9 | 0.60108 | mW | tt | 0.60108 | 0.60108 | met on the schematic | extracted core |
-| Largest compensation capacitor over the Cgs of its output device | at most 1 | 0.77219 |  | tt | 0.33488 | 0.77219 | met on the schematic | extracted core |
-| Settled tracking error, 0.4 V to VDD-0.4 V into 5 kOhm with 50 pF | at most 5 | 0.2565 | mV | tt | 0.087 | 0.2565 | met on the schematic | extracted core |
-| Settled tracking error, 0.4 V to VDD-0.4 V into 5 kOhm with 50 pF | at most 5 | 0.2565 | mV | tt | 0.0543 | 0.2565 | met on the schematic | extracted core |
-| Small-step overshoot, unloaded, 10 pF and 150 pF, each alone and with 5 kOhm | at most 25 | 11.219 | % | fast | 4.8269 | 11.219 | met on the schematic | extracted core |
-| Settling within 5 mV after power-up and after enable | at most 10 | 5.9651 | us | tt | 3.7142 | 5.9651 | met on the schematic | extracted core |
-| Model against transistors, unloaded closed-loop Zout at 100 kHz | at most 20 | 1.771 | % | fast | 0.937 | 1.771 | met on the schematic | model |
-| Rejection of VDD at 1 MHz | at least 20 | 8.941 | dB | slow | 8.941 | 10.51 | missed on the schematic (stretch) | extracted core |
-| Rejection of VSS at 1 MHz | at least 20 | 12.869 | dB | slow | 12.869 | 13.726 | missed on the schematic (stretch) | extracted core |
-| Peaking up to 1 nF | at most 6 | 6.345 | dB | tt | 5.167 | 6.345 | missed on the schematic (stretch) | extracted core |
-| PAD past its final value after power-up and after enable, at 0.4 V, VDD/2 and VDD-0.4 V | at most 50 | 309.71 | mV | fast | 4.973 | 309.71 | missed on the schematic | extracted core |
+| Peaking, 10 to 150 pF alone and with 5 kOhm, at 0.4 V, VDD/2 and VDD-0.4 V | at most 3 | 0.746 | dB | fast | 0.452 | 0.746 | met on the schematic | extracted core |
+| -3 dB bandwidth into 50 pF at VDD/2 | at least 1 | 2.4544 | MHz | slow | 2.4544 | 3.1164 | met on the schematic | extracted core |
+| Rejection of VDD at 10 kHz | at least 40 | 50.128 | dB | slow | 50.128 | 55.048 | met on the schematic | extracted core |
+| Rejection of VSS at 10 kHz | at least 40 | 50.74 | dB | slow | 50.74 | 56.791 | met on the schematic | extracted core |
+| THD, 10 kHz 1.0 Vpp at VDD/2 into 5 kOhm with 100 pF | at most -54 | -76.554 | dB | tt | -79.153 | -76.554 | met on the schematic | extracted core |
+| Input offset standard deviation at 0.9 V, untrimmed | at most 2.5 | 1.8044 | mV | tt, sigma of 200 samples | 1.8044 | 1.8044 | met on the schematic | extracted core |
+| Quiescent power, enabled and unloaded | at most 0.9 | 0.60182 | mW | tt | 0.60182 | 0.60182 | met on the schematic | extracted core |
+| Largest compensation capacitor over the Cgs of its output device | at most 1 | 0.77223 |  | tt | 0.33492 | 0.77223 | met on the schematic | extracted core |
+| Settled tracking error, 0.4 V to VDD-0.4 V into 5 kOhm with 50 pF | at most 5 | 0.2199 | mV | tt | 0.079 | 0.2199 | met on the schematic | extracted core |
+| Settled tracking error, 0.4 V to VDD-0.4 V into 5 kOhm with 50 pF | at most 5 | 0.2199 | mV | tt | 0.0242 | 0.2199 | met on the schematic | extracted core |
+| Small-step overshoot, unloaded, 10 pF and 150 pF, each alone and with 5 kOhm | at most 25 | 12.719 | % | fast | 4.4702 | 12.719 | met on the schematic | extracted core |
+| Settling within 5 mV after power-up and after enable | at most 10 | 5.7864 | us | slow | 2.8054 | 5.7864 | met on the schematic | extracted core |
+| Model against transistors, unloaded closed-loop Zout at 100 kHz | at most 20 | 1.789 | % | fast | 0.031 | 1.789 | met on the schematic | model |
+| Rejection of VDD at 1 MHz | at least 20 | 9.158 | dB | slow | 9.158 | 10.808 | missed on the schematic (stretch) | extracted core |
+| Rejection of VSS at 1 MHz | at least 20 | 12.488 | dB | slow | 12.488 | 13.269 | missed on the schematic (stretch) | extracted core |
+| Peaking up to 1 nF | at most 6 | 6.79 | dB | tt | 5.47 | 6.79 | missed on the schematic (stretch) | extracted core |
+| Settled error at PAD, each input selected in turn with the other three at other levels, into 5 kOhm with 50 pF | at most 5 |  | mV |  |  |  | not measured | extracted core |
+| Settled error at PAD, each input selected in turn with the other three at other levels, into 5 kOhm with 50 pF | at most 5 |  | mV |  |  |  | not measured | extracted core |
+| Rejection of VDD at 10 kHz through the mux, worst selected input | at least 40 |  | dB |  |  |  | not measured | extracted core |
+| Rejection of VSS at 10 kHz through the mux, worst selected input | at least 40 |  | dB |  |  |  | not measured | extracted core |
+| Rejection of VDD at 1 MHz through the mux | at least 20 |  | dB |  |  |  | not measured (stretch) | extracted core |
+| Rejection of VSS at 1 MHz through the mux | at least 20 |  | dB |  |  |  | not measured (stretch) | extracted core |
+| PAD past its final value from the release on, after power-up and after a long disable, at 0.4 V, VDD/2 and VDD-0.4 V, into 150 pF with 5 kOhm and into 10 pF alone | at most 50 | 21.038 | mV | fast | 0.99583 | 21.038 | met on the schematic | extracted core |
+| PAD past its final value after EN lows of 100 ns, 1 us, just past the EN filter and 5 ns past it, and a disable during X's hold, at 0.4 V and VDD-0.4 V, both loads | at most 50 | 21.064 | mV | fast | 0.053018 | 21.064 | met on the schematic | extracted core |
+| PAD back within 1 mV after the same EN lows, timed from EN high again | at most 10 | 7.1633 | us | slow | 0 | 7.1633 | met on the schematic | extracted core |
+| PAD past its final value with EN tied to VDD, VDD ramped from 0 V in 1, 11 and 100 us and dipped from 1.62 V to 1.3 V for 100 ns, 1 us and 10 us, at 0.4 V and VDD-0.4 V into 150 pF with 5 kOhm | at most 50 | 16.376 | mV | fast | 0.99063 | 16.376 | met on the schematic | extracted core |
+| PAD within 1 mV of its final value after the same ramps and dips, timed from the end of the ramp or dip | at most 20 | 15.037 | us | slow | 0 | 15.037 | met on the schematic | extracted core |
 <!-- specification end -->
 
 ## Main curves
 
 <!-- curves begin -->
-From `make model-map` and `make datasheet` on commit e7d4e0d: transistors on the extracted core, the model dotted or drawn as lines where it covers the curve.
+From `make model-map` and `make datasheet` on commit 3db1e76: transistors on the extracted core, the model dotted or drawn as lines where it covers the curve.
 <!-- curves end -->
 
 Peaking against load capacitance at VDD/2, from 1 pF to 10 nF, is shown with the model's map as lines and transistor runs as points. The shaded band is the binding range.
@@ -83,25 +93,25 @@ The unloaded closed-loop output impedance is inductive below the outer crossover
 These come from the datasheet benches (`make datasheet`), run on the extracted core at every corner, and from a mismatch run of 200 samples at typical on the schematics, since the mismatch bench probes the output device by its schematic name. Recovery is timed from the release of PAD, forced 0.5 V past a rail from 1 Ohm for 20 us, until PAD stays within 5 mV of its target. Settling is timed from the source edge of a 0.4 V to VDD-0.4 V step until PAD stays within 1 mV of its final value. Disabled currents are taken with EN low and PAD held at VDD/2, and a negative pad current flows out of PAD.
 
 <!-- figures begin -->
-From `make datasheet` on commit e7d4e0d.
+From `make datasheet` on commit 3db1e76.
 
 | Figure | tt | slow | fast | Unit |
 |---|---|---|---|---|
-| Supply current, enabled and unloaded, with IBIAS | 334 | 294 | 368 | uA |
-| Supply current, disabled | 10.6 | 10.3 | 24.0 | uA |
-| Pad current, disabled | -0.013 | -0.000 | -5.406 | uA |
-| Slew rate, rising / falling, 150 pF with 5 kOhm | 1.12 / 1.68 | 0.83 / 1.36 | 1.45 / 1.86 | V/us |
-| Slew rate, rising / falling, 50 pF alone | 1.16 / 1.74 | 0.85 / 1.41 | 1.50 / 1.96 | V/us |
-| Settling to 1 mV, 0.4 V to VDD-0.4 V, worst edge and load | 5.53 | 6.80 | 4.61 | us |
-| Recovery from PAD forced above VDD / below VSS | 5.01 / 8.42 | 3.95 / 9.37 | 5.60 / 7.68 | us |
-| Input noise at 1 kHz, transistors / model | 218 / 216 | 303 / 301 | 211 / 209 | nV/rtHz |
-| Input noise at 100 kHz, transistors / model | 538 / 542 | 559 / 565 | 516 / 520 | nV/rtHz |
-| Input noise, 10 Hz to 1 MHz, transistors / model | 682 / 698 | 622 / 641 | 742 / 755 | uV rms |
-| Supply rejection at 1 MHz, VDD / VSS, transistors | 9.8 / 13.5 | 8.9 / 12.9 | 10.5 / 13.7 | dB |
-| Supply rejection at 1 MHz, VDD / VSS, model | 10.5 / 14.2 | 9.9 / 13.4 | 11.2 / 14.6 | dB |
-| Input offset sigma, model | 1.70 | 1.78 | 1.71 | mV |
+| Supply current, enabled and unloaded, with IBIAS | 334 | 295 | 368 | uA |
+| Supply current, disabled | 11.1 | 10.8 | 21.2 | uA |
+| Pad current, disabled | -0.013 | -0.000 | -4.583 | uA |
+| Slew rate, rising / falling, 150 pF with 5 kOhm | 1.13 / 1.67 | 0.83 / 1.35 | 1.48 / 1.85 | V/us |
+| Slew rate, rising / falling, 50 pF alone | 1.16 / 1.73 | 0.85 / 1.41 | 1.52 / 1.96 | V/us |
+| Settling to 1 mV, 0.4 V to VDD-0.4 V, worst edge and load | 5.51 | 6.39 | 4.59 | us |
+| Recovery from PAD forced above VDD / below VSS | 5.16 / 8.30 | 4.12 / 9.29 | 5.67 / 7.47 | us |
+| Input noise at 1 kHz, transistors / model | 212 / 210 | 230 / 227 | 209 / 207 | nV/rtHz |
+| Input noise at 100 kHz, transistors / model | 539 / 543 | 556 / 559 | 510 / 513 | nV/rtHz |
+| Input noise, 10 Hz to 1 MHz, transistors / model | 678 / 696 | 620 / 640 | 734 / 747 | uV rms |
+| Supply rejection at 1 MHz, VDD / VSS, transistors | 10.1 / 13.1 | 9.2 / 12.5 | 10.8 / 13.3 | dB |
+| Supply rejection at 1 MHz, VDD / VSS, model | 10.6 / 13.5 | 10.0 / 12.8 | 11.3 / 13.9 | dB |
+| Input offset sigma, model | 2.08 | 2.13 | 1.71 | mV |
 
-Over 200 mismatch samples at typical (seed 1), the output pair's quiescent current is 209 uA with a sigma of 16.4 uA (7.9%), from 169 to 250 uA. Quiescent power reaches 0.707 mW in the worst sample. The input offset sigma is 1.71 mV, and the largest offset is 4.76 mV.
+Over 200 mismatch samples at typical (seed 1), the output pair's quiescent current is 208 uA with a sigma of 15.7 uA (7.5%), from 169 to 248 uA. Quiescent power reaches 0.690 mW in the worst sample. The input offset sigma is 1.60 mV, and the largest offset is 5.65 mV.
 <!-- figures end -->
 
 ## Model
@@ -111,36 +121,36 @@ The model (`nelpad/model.py`) is a nodal small-signal description of the buffer 
 The model row of the specification compares its unloaded closed-loop |Zout| at 100 kHz with the whole buffer's at every corner. In `make model-map` and `make datasheet` on commit e7d4e0d the peaking map, alone, stays within 0.45 dB of the transistors at every load and corner. The parameters are taken with PAD unloaded, and the DC current of 5 kOhm moves the output pair away from that operating point, so with 5 kOhm the map differs by up to 0.95 dB up to 3.3 nF and by 2.4 dB at 10 nF (tt). The model leaves out the bias cell's own supply dependence, which sets the rejection of VSS below 1 kHz at slow (65.8 dB on transistors at 100 Hz against 75.2 dB in the model). The model also splits the supply rejection by block. At 1 MHz the output pair's own supply transconductance at PAD dominates, because the loop has little gain left there, while the class-AB injection into the two drive nodes cancels between the sides.
 
 <!-- model begin -->
-From `make check` and `make model-map` on commit e7d4e0d.
+From `make check` and `make model-map` on commit 3db1e76.
 
 | Corner | Model against transistors, Zout at 100 kHz (%) |
 |---|---|
-| tt | 1.50 |
-| slow | 0.94 |
-| fast | 1.77 |
+| tt | 0.44 |
+| slow | 0.03 |
+| fast | 1.79 |
 
-Peaking map against transistors at VDD/2 (make model-map, commit e7d4e0d):
+Peaking map against transistors at VDD/2 (make model-map, commit 3db1e76):
 
 | Load (pF) | Load resistor | tt model / transistors (dB) | slow model / transistors (dB) | fast model / transistors (dB) |
 |---|---|---|---|---|
-| 1 | none | 0.41 / 0.43 | 0.37 / 0.40 | 0.44 / 0.47 |
-| 3.3 | none | 0.41 / 0.44 | 0.37 / 0.40 | 0.44 / 0.47 |
-| 10 | none | 0.41 / 0.44 | 0.37 / 0.40 | 0.44 / 0.47 |
-| 33 | none | 0.42 / 0.45 | 0.38 / 0.41 | 0.46 / 0.49 |
-| 100 | none | 0.47 / 0.49 | 0.41 / 0.44 | 0.53 / 0.55 |
-| 330 | none | 2.01 / 1.89 | 1.30 / 1.27 | 2.32 / 2.10 |
-| 1000 | none | 6.48 / 6.33 | 5.20 / 5.14 | 6.01 / 5.78 |
-| 3300 | none | 12.98 / 12.91 | 10.45 / 10.42 | 9.48 / 9.45 |
-| 10000 | none | 24.08 / 24.51 | 16.19 / 16.30 | 11.29 / 11.61 |
-| 1 | 5 kOhm | 0.41 / 0.44 | 0.36 / 0.40 | 0.42 / 0.46 |
-| 3.3 | 5 kOhm | 0.41 / 0.44 | 0.37 / 0.40 | 0.42 / 0.46 |
-| 10 | 5 kOhm | 0.41 / 0.44 | 0.37 / 0.40 | 0.43 / 0.46 |
-| 33 | 5 kOhm | 0.42 / 0.45 | 0.38 / 0.41 | 0.44 / 0.47 |
-| 100 | 5 kOhm | 0.46 / 0.48 | 0.40 / 0.43 | 0.50 / 0.52 |
-| 330 | 5 kOhm | 1.75 / 1.17 | 1.10 / 0.68 | 2.02 / 1.48 |
-| 1000 | 5 kOhm | 6.11 / 5.40 | 4.88 / 4.21 | 5.65 / 5.27 |
-| 3300 | 5 kOhm | 12.50 / 11.55 | 10.09 / 9.35 | 9.16 / 9.28 |
-| 10000 | 5 kOhm | 23.12 / 20.71 | 15.79 / 14.86 | 11.06 / 11.90 |
+| 1 | none | 0.41 / 0.42 | 0.37 / 0.37 | 0.44 / 0.47 |
+| 3.3 | none | 0.41 / 0.42 | 0.37 / 0.38 | 0.44 / 0.47 |
+| 10 | none | 0.41 / 0.42 | 0.37 / 0.38 | 0.45 / 0.47 |
+| 33 | none | 0.42 / 0.43 | 0.38 / 0.39 | 0.47 / 0.49 |
+| 100 | none | 0.47 / 0.48 | 0.41 / 0.42 | 0.54 / 0.57 |
+| 330 | none | 2.33 / 2.15 | 1.55 / 1.46 | 2.77 / 2.44 |
+| 1000 | none | 7.01 / 6.76 | 5.65 / 5.50 | 6.73 / 6.35 |
+| 3300 | none | 13.91 / 13.69 | 11.23 / 11.03 | 10.72 / 10.48 |
+| 10000 | none | 27.39 / 27.44 | 18.02 / 17.69 | 13.32 / 13.30 |
+| 1 | 5 kOhm | 0.41 / 0.42 | 0.37 / 0.37 | 0.43 / 0.46 |
+| 3.3 | 5 kOhm | 0.41 / 0.42 | 0.37 / 0.37 | 0.43 / 0.46 |
+| 10 | 5 kOhm | 0.41 / 0.42 | 0.37 / 0.38 | 0.43 / 0.46 |
+| 33 | 5 kOhm | 0.42 / 0.43 | 0.38 / 0.38 | 0.45 / 0.48 |
+| 100 | 5 kOhm | 0.47 / 0.46 | 0.41 / 0.40 | 0.52 / 0.53 |
+| 330 | 5 kOhm | 2.03 / 1.39 | 1.31 / 0.77 | 2.42 / 1.77 |
+| 1000 | 5 kOhm | 6.58 / 5.84 | 5.29 / 4.56 | 6.32 / 5.78 |
+| 3300 | 5 kOhm | 13.37 / 12.25 | 10.82 / 9.89 | 10.34 / 10.14 |
+| 10000 | 5 kOhm | 26.19 / 23.55 | 17.49 / 15.93 | 13.01 / 13.39 |
 <!-- model end -->
 
 ## Layout
