@@ -75,25 +75,27 @@ def test_swapped_drain_and_source_count():
     assert margins(device_table(swapped))["m.xdut.xtwo.xm1"] == pytest.approx(30)
 
 
-def test_output_current_and_names_from_the_netlist(capsys):
-    report(RUN, NAMES)
+def copy_run(tmp_path):
+    # The case keeps its show tables as show.txt; a run folder holds them as run.log.
+    for path in RUN.glob("*.*"):
+        name = "run.log" if path.name == "show.txt" else path.name
+        (tmp_path / name).write_text(path.read_text())
+    return tmp_path
+
+
+def test_output_current_and_names_from_the_netlist(tmp_path, capsys):
+    report(copy_run(tmp_path), NAMES)
     printed = capsys.readouterr().out
     assert "iq_ua = 100" in printed
     assert "margin: nelpad_output_stage M2 20.0 mV (low)" in printed
     assert "margin: nelpad_output_stage M3 150.0 mV" in printed
 
 
-def test_supply_need_is_interpolated(capsys):
-    sweep_report(RUN, NAMES)
+def test_supply_need_is_interpolated(tmp_path, capsys):
+    sweep_report(copy_run(tmp_path), NAMES)
     printed = capsys.readouterr().out
     assert "nelpad_output_stage M2 below 50 mV at 1.675 V, below 0 mV at under 1.60 V" in printed
     assert "vdd_margin_low = 1.6750" in printed
-
-
-def copy_run(tmp_path):
-    for path in RUN.glob("*.*"):
-        (tmp_path / path.name).write_text(path.read_text())
-    return tmp_path
 
 
 def test_missing_output_device_fails(tmp_path):
