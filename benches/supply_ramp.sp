@@ -8,15 +8,16 @@
 .param level=0
 .param nominal={vdd}
 .param top={dip > 0 ? 1.62 : nominal}
+.param t_dip={2u + ramp}
 
 * SUPPLY
-* A ramp starts at 1 us; a dip starts at 2 us from 1.62 V, settled, with 50 ns edges.
-* A dip case sets the ramp back to 1 us, since the source's breakpoints must stay in order.
+* A ramp starts at 1 us; a dip starts at 3 us from 1.62 V, settled, with 50 ns edges. The dip's
+* breakpoints follow the ramp's end, so that they stay in order for every ramp.
 * The excursion is taken from the release that follows (ENB falling), once PAD has first come
 * within 1 mV of its final value, as its largest distance from it either way.
 * Settling is timed from the end of the ramp or dip, and PAD may settle before a slow
 * ramp has ended, which counts as zero.
-vdd vdd 0 pwl(0 {dip > 0 ? top : 0} 1u {dip > 0 ? top : 0} {1u + ramp} {top} 2u {top} 2.05u {dip > 0 ? 1.3 : top} {2.05u + dip} {dip > 0 ? 1.3 : top} {2.1u + dip} {top})
+vdd vdd 0 pwl(0 {dip > 0 ? top : 0} 1u {dip > 0 ? top : 0} {1u + ramp} {top} {t_dip} {top} {t_dip + 50n} {dip > 0 ? 1.3 : top} {t_dip + 50n + dip} {dip > 0 ? 1.3 : top} {t_dip + 100n + dip} {top})
 ibias vdd ibias 10u
 ren vdd en 1k
 vsrc src 0 {level == 0 ? 0.4 : top - 0.4}
@@ -69,7 +70,7 @@ foreach width $dips
     alterparam ramp = 1u
     alterparam level = $lv
     reset
-    let t_end = 2.1u + $width
+    let t_end = 3.1u + $width
     let t_stop = t_end + 25u
     tran 10n $&t_stop
     let t_last = t_stop - 100n
@@ -83,7 +84,7 @@ foreach width $dips
     end
     meas tran excursion max err from=$&t_reach to=$&t_stop
     let excursion_mv = excursion * 1e3
-    meas tran err_max max err from=2u to=$&t_stop
+    meas tran err_max max err from=3u to=$&t_stop
     if err_max > 1m
       meas tran t_in when err=1m fall=last
       let settle_1mv_us = (t_in - t_end) * 1e6
