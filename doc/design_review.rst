@@ -475,7 +475,7 @@ No well goes past a rail. At fast, 7 uA of the disabled supply current is the PM
 Review of the second build and of the enable change
 ---------------------------------------------------
 
-The drawn build was reviewed again (S1 to S10), and so was the plan for enable, supply-good and the mux (P1 to P5). The rows below cover S1 to S3, S6 and P2 to P5; S4, S5 and S7 to S10 and P1 belong to the mux and model work and stand on the pending list. The enable change that answers them (doc/architecture.md) was then read against the specification by a reviewer who had no part in it, with single operating-point runs of the kit's models; its five findings are E1 to E5. Unless a row names another run, figures are from ``make check`` on commit 3db1e76, drawn cells extracted. The excursion is PAD's largest distance from its final value once it has first come within 1 mV of it after the release.
+The drawn build was reviewed again (S1 to S10), and so was the plan for enable, supply-good and the mux (P1 to P5). The rows below cover S1 to S3, S6 and P2 to P5; S4, S5, S7 to S10 and P1 belong to the mux and model work that follows and are not answered here. The enable change that answers them (doc/architecture.md) was then read against the specification by a reviewer who had no part in it, with single operating-point runs of the kit's models; its five findings are E1 to E5. Unless a row names another run, figures are from ``make check`` on commit bbbe781, drawn cells extracted. The excursion is PAD's largest distance from its final value once it has first come within 1 mV of it after the release.
 
 .. list-table::
    :header-rows: 1
@@ -499,7 +499,7 @@ The drawn build was reviewed again (S1 to S10), and so was the plan for enable, 
    * - S3
      - With EN tied to a supply ramping over 100 us or 1 ms, the loop was released before VDD gave it headroom, and PAD passed 0.4 V by up to 191 mV at fast.
      - serious
-     - nelpad_supply_good keeps ACTIVE low until VDD passes about 1.5 V (note on the supply-good detector). Ramps of 1, 11 and 100 us and dips to 1.3 V of 100 ns, 1 us and 10 us now give at most 10.3, 5.6 and 16.4 mV of excursion at tt, slow and fast, and PAD is within 1 mV at most 15.0 us after the ramp or dip ends. The 1 ms ramp is in the table below.
+     - nelpad_supply_good keeps ACTIVE low until VDD passes about 1.5 V (note on the supply-good detector). Ramps of 1, 11 and 100 us and dips to 1.3 V of 100 ns, 1 us and 10 us now give at most 10.3, 6.2 and 23.2 mV of excursion at tt, slow and fast, and PAD is within 1 mV at most 15.0 us after the ramp or dip ends. The 1 ms ramp is in the table below.
      - supply_ramp bench (project rows supply_excursion and supply_settling); ``make supply-ramp-long``; blk_supply_good
    * - S6
      - The headroom deck stopped on extracted cells, and at slow the input stage's M11 and M9 were in triode and the parallel path's M2 had 15.5 mV.
@@ -558,6 +558,7 @@ Further cases met while building the change, each with its note:
 - A regular-threshold PMOS gate switch barely conducted at slow and the buffer rang at 27 mV peak to peak with 5 kOhm at VDD-0.4 V (note on enable pre-bias).
 - With EN high the operating point no longer converged, because the supply-good comparator's hysteresis is a fold that gmin and source stepping cannot follow; the configuration sets a 40 us transient fallback, and sign-off notes every bench whose operating point came from it (note on the supply-good detector).
 - Trapezoidal integration at a 5 ns step rang numerically at the 3 ns release edge, by up to 47 mV into 10 pF, where a 1 ns step shows none; the mode-change benches use Gear integration.
+- The supply-ramp bench first put its dip's breakpoints at fixed times, ahead of the end of the 11 us and 100 us ramps, and ngspice cut those ramps short without a word; the figures of commit 3db1e76 for those ramps were wrong and were not used. The dip now follows the ramp's end.
 - On a slow ramp at fast the supply-good cell's logic follows leakage below 0.35 V, so a hold follows the first crossing and the release comes about 6 us later (note on the supply-good detector).
 
 The 1 ms ramp runs outside CI (``make supply-ramp-long``, on commit 3db1e76, drawn cells extracted), into 150 pF with 5 kOhm with EN tied to VDD. PAD is within 1 mV of its value before the ramp ends in every case.
