@@ -61,7 +61,7 @@ Fix:
 - GOOD_B is the NAND of READY and ABOVE, so GOOD falls within nanoseconds of ABOVE, before TIMER has been set.
 - M40 sets MEM only while ABOVE is high, and M41 keeps the timer sink on until MEM is set, so that leakage through the set devices cannot charge TIMER on a slow ramp at fast.
 
-From `signoff sim signoff/nelpad.toml blk_supply_good --corner tt,slow,fast -j 3` on this cut, GOOD rises 0.059, 0.065 and 0.053 us after the threshold on the 1 us ramp (tt, slow, fast), and the holds after the dips are 7.47, 7.94 and 8.50 us. The thresholds did not move. On the 200 us ramp at fast GOOD still rises 5.9 us after the threshold. A run of that ramp with MEM and TIMER saved shows why: while VDD is under 0.35 V the cell has no bias, its logic nodes follow leakage, and MEM is set at VDD = 0.1 V, so TIMER follows VDD and the first crossing starts a full hold. A slow ramp at fast therefore waits about 6 us longer, which costs only time.
+From `signoff sim signoff/nelpad.toml blk_supply_good --corner tt,slow,fast -j 3` on this cut, GOOD rises 0.059, 0.065 and 0.053 us after the threshold on the 1 us ramp (tt, slow, fast), and the holds after the dips are 7.47, 7.94 and 8.50 us. The thresholds did not move: the mismatch run repeated on this cut (`signoff sim signoff/nelpad.toml blk_supply_good --corner tt,slow,fast --samples 50 --seed 1 -j 3 --schematic` on commit bbbe781) gives the sigmas and extremes of the table above within 0.3 mV, holds after the dip of 7.19 to 9.18 us over all samples, and GOOD 0.048 to 0.071 us after the threshold at power-up. On the 200 us ramp at fast GOOD still rises 5.9 us after the threshold. A run of that ramp with MEM and TIMER saved shows why: while VDD is under 0.35 V the cell has no bias, its logic nodes follow leakage, and MEM is set at VDD = 0.1 V, so TIMER follows VDD and the first crossing starts a full hold. A slow ramp at fast therefore waits about 6 us longer, which costs only time.
 
 ## Operating point with EN high
 
