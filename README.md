@@ -25,7 +25,7 @@ The buffer is released in one sequence, whether by EN or by the supply (doc/arch
 ## Results
 
 <!-- results begin -->
-From `signoff run signoff/nelpad.toml` on commit 3db1e76: nelpad_input_stage, nelpad_followers, nelpad_output_stage from their extracted layouts, nelpad_bias, nelpad_parallel_path, nelpad_pad_network, nelpad_supply_good as schematics with estimated wire loads. The Status column is sign-off's own wording; the Netlists column says what each row simulated.
+From `signoff run signoff/nelpad.toml` on commit bbbe781: nelpad_input_stage, nelpad_followers, nelpad_output_stage from their extracted layouts, nelpad_bias, nelpad_parallel_path, nelpad_pad_network, nelpad_supply_good as schematics with estimated wire loads. The Status column is sign-off's own wording; the Netlists column says what each row simulated.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
@@ -54,8 +54,8 @@ From `signoff run signoff/nelpad.toml` on commit 3db1e76: nelpad_input_stage, ne
 | PAD past its final value from the release on, after power-up and after a long disable, at 0.4 V, VDD/2 and VDD-0.4 V, into 150 pF with 5 kOhm and into 10 pF alone | at most 50 | 21.038 | mV | fast | 0.99583 | 21.038 | met on the schematic | 3 extracted, 4 schematic |
 | PAD past its final value after EN lows of 100 ns, 1 us, just past the EN filter and 5 ns past it, and a disable during X's hold, at 0.4 V and VDD-0.4 V, both loads | at most 50 | 21.064 | mV | fast | 0.053018 | 21.064 | met on the schematic | 3 extracted, 4 schematic |
 | PAD back within 1 mV after the same EN lows, timed from EN high again | at most 10 | 7.1633 | us | slow | 0 | 7.1633 | met on the schematic | 3 extracted, 4 schematic |
-| PAD past its final value with EN tied to VDD, VDD ramped from 0 V in 1, 11 and 100 us and dipped from 1.62 V to 1.3 V for 100 ns, 1 us and 10 us, at 0.4 V and VDD-0.4 V into 150 pF with 5 kOhm | at most 50 | 16.376 | mV | fast | 0.99063 | 16.376 | met on the schematic | 3 extracted, 4 schematic |
-| PAD within 1 mV of its final value after the same ramps and dips, timed from the end of the ramp or dip | at most 20 | 15.037 | us | slow | 0 | 15.037 | met on the schematic | 3 extracted, 4 schematic |
+| PAD past its final value with EN tied to VDD, VDD ramped from 0 V in 1, 11 and 100 us and dipped from 1.62 V to 1.3 V for 100 ns, 1 us and 10 us, at 0.4 V and VDD-0.4 V into 150 pF with 5 kOhm | at most 50 | 23.161 | mV | fast | 0.9955 | 23.161 | met on the schematic | 3 extracted, 4 schematic |
+| PAD within 1 mV of its final value after the same ramps and dips, timed from the end of the ramp or dip | at most 20 | 15.043 | us | slow | 0 | 15.043 | met on the schematic | 3 extracted, 4 schematic |
 <!-- results end -->
 
 The input stage, the followers and the output stage are drawn in Magic, and every whole-buffer bench simulates their extracted netlists. The bias cell, the supply-good detector, the parallel path and the pad network are still schematics with estimated wire loads. Each drawn cell also signs off alone in its own configuration (`signoff/nelpad_input_stage.toml`, `signoff/nelpad_followers.toml`, `signoff/nelpad_output_stage.toml`), with both DRC decks, LVS and one row of its own on the extracted netlist. Rows that miss are listed with their measured figures in `signoff/pending`, which CI prints.
