@@ -12,18 +12,18 @@ NELPAD is switched on by its EN pin and by the supply. The pin must be trustwort
 | nelpad_output_stage | DRIVE_N DRIVE_P GATE_N GATE_P FS_N FS_P PAD REF_CLASS_AB VDD VSS | as before, with the class-AB sense devices' gates on FS_N and FS_P |
 | nelpad_parallel_path | (unchanged) | X held at X_REF and the input tail off while ENB is high and for a further 1.8 us |
 
-ACTIVE is the filtered enable. The input mux that follows the buffer's first build will take it as its enable, so that a short EN low opens no channel either.
+ACTIVE is the filtered enable. The four-input mux that is still to come in front of the buffer will take it as its enable, so that a short EN low opens no channel either.
 
 ## Normal operation
 
-While the buffer is enabled, ENB is low. Each gate switch is closed, so each follower drives its output gate as before, and the pre-bias loops draw no current. The gate switches add their resistance and junction capacitance to the gate nodes. The PMOS gate pole falls from 30 to 25 MHz at fast and from 43 to 34 MHz at slow (`signoff sim signoff/nelpad.toml blk_followers --schematic`, pole_p_mhz), against a bound of 10 fu, and the stability and peaking rows judge what that costs.
+While the buffer is enabled, ENB is low. Each gate switch is closed, so each follower drives its output gate as before, and the pre-bias loops draw no current. The gate switches add their resistance and junction capacitance to the gate nodes. The PMOS gate pole was 30 MHz at fast and 43 MHz at slow on the schematic without them, and is 23.7 and 32.0 MHz on the extracted followers with them (blk_followers, pole_p_mhz), against 10 fu = 19 MHz at fast with 150 pF. The stability and peaking rows judge what that costs.
 
 ## Release sequence
 
 1. EN rises with GOOD high, or GOOD rises with EN high. ACTIVE rises at once and every reference starts.
 2. For the release delay (about 1.8 us, 2 pF charged at 1 uA), ENB stays high. Both output gates are held at their off rails by the pull-offs, and the gate switches are open. Each follower runs into its own current source, and a replica of its output device (one whole finger of it, on the follower's source) closes a loop onto the drive node, against a reference of Iq divided by the number of fingers (4 uA for the PMOS, 16 uA for the NMOS). The drive node settles where the follower's source would bias the output device near Iq at every corner, because the replica and the follower are the same devices as the ones they stand for (follower drain at its rail, so its drain-induced barrier lowering is included). The class-AB loop's sense devices take their gates from the followers' sources too, so the loop sees the pre-bias current and is in balance when ENB falls.
 3. ENB falls. The gate switches close and the pre-bias loops open. Each output gate moves from its rail to its follower's source within a few nanoseconds, and both output devices start near Iq together, with the drive nodes free. The Miller capacitors then limit PAD's slew, so even 10 pF alone is moved only as fast as the loop follows.
-4. The parallel path holds X at X_REF for a further 1.8 us, with its input tail off, so that the main loop alone brings PAD to its target and the integrator then removes the last few tens of millivolts from the side it is on.
+4. The parallel path holds X at X_REF for a further 1.8 us, with its input tail off, so that the main loop alone brings PAD to its target and the integrator then removes the last 10 to 20 mV from the side it is on (note on X's hold offset).
 
 The plan's first direction cut each follower by a switch in its drain instead. A cut drain floats to its follower's source, and when the switch closed it swung by up to 1.9 V and kicked each drive node by 0.13 to 0.55 V through the follower's Cgd, which threw PAD into 10 pF 140 to 210 mV past its value at fast (note on enable pre-bias). A switch between the follower's source and the output gate carries no such swing, because the follower's source already sits at the level the gate goes to.
 
