@@ -10,7 +10,8 @@ rsrc src in 10k
 * TOP CELL, FB SPLIT
 * The choke closes the loop at DC and opens it at every frequency used here; the
 * injection reaches the input pairs through the large capacitor.
-xbias en ibias enb ref_input ref_parallel ref_follow_n ref_follow_p ref_class_ab vdd 0 nelpad_bias
+xgood ibias vdd 0 good nelpad_supply_good
+xbias en ibias good enb active ref_input ref_parallel ref_follow_n ref_follow_p ref_class_ab vdd 0 nelpad_bias
 xinput in fb_in drive_n drive_p ref_input vdd 0 nelpad_input_stage
 xparallel in fb_in drive_n drive_p ref_parallel enb vdd 0 nelpad_parallel_path
 xfollow drive_n drive_p gate_n gate_p fs_n fs_p ref_follow_n ref_follow_p enb vdd 0 nelpad_followers

@@ -26,7 +26,8 @@ vss_output_stage output_stage_vss vss dc 0 ac 0
 vss_pad_network pad_network_vss vss dc 0 ac 0
 
 * TOP CELL, ONE SUPPLY PAIR A BLOCK
-xbias en ibias enb ref_input ref_parallel ref_follow_n ref_follow_p ref_class_ab bias_vdd bias_vss nelpad_bias
+xgood ibias bias_vdd bias_vss good nelpad_supply_good
+xbias en ibias good enb active ref_input ref_parallel ref_follow_n ref_follow_p ref_class_ab bias_vdd bias_vss nelpad_bias
 xinput in fb drive_n drive_p ref_input input_stage_vdd input_stage_vss nelpad_input_stage
 xparallel in fb drive_n drive_p ref_parallel enb parallel_path_vdd parallel_path_vss nelpad_parallel_path
 xfollow drive_n drive_p gate_n gate_p fs_n fs_p ref_follow_n ref_follow_p enb followers_vdd followers_vss nelpad_followers

@@ -2,7 +2,9 @@
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 ven en 0 {vdd}
-x1 en ibias enb ref_input ref_parallel ref_follow_n ref_follow_p ref_class_ab vdd 0 nelpad_bias
+vgood good_drive 0 {vdd}
+rgood good_drive good 1k
+x1 en ibias good enb active ref_input ref_parallel ref_follow_n ref_follow_p ref_class_ab vdd 0 nelpad_bias
 
 * receiving diodes as in each block
 xd1 ref_input ref_input vm1 vdd sky130_fd_pr__pfet_01v8 w=4 l=1
