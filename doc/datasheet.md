@@ -33,7 +33,7 @@ The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resisto
 The table is written by `tools/datasheet.py` from the sign-off report of the commit it names. The input stage, the followers and the output stage are simulated from their extracted layouts, and the bias cell, the supply-good detector, the parallel path and the pad network from their schematics with estimated wire loads, so a transistor figure reads "extracted core". The mux rows are not built yet and read "not measured". The model row compares the model with those same netlists.
 
 <!-- specification begin -->
-From `make check` (sign-off of every configuration, as CI runs it) on commit 3db1e76.
+From `make check` (sign-off of every configuration, as CI runs it) on commit bbbe781.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -62,14 +62,14 @@ From `make check` (sign-off of every configuration, as CI runs it) on commit 3db
 | PAD past its final value from the release on, after power-up and after a long disable, at 0.4 V, VDD/2 and VDD-0.4 V, into 150 pF with 5 kOhm and into 10 pF alone | at most 50 | 21.038 | mV | fast | 0.99583 | 21.038 | met on the schematic | extracted core |
 | PAD past its final value after EN lows of 100 ns, 1 us, just past the EN filter and 5 ns past it, and a disable during X's hold, at 0.4 V and VDD-0.4 V, both loads | at most 50 | 21.064 | mV | fast | 0.053018 | 21.064 | met on the schematic | extracted core |
 | PAD back within 1 mV after the same EN lows, timed from EN high again | at most 10 | 7.1633 | us | slow | 0 | 7.1633 | met on the schematic | extracted core |
-| PAD past its final value with EN tied to VDD, VDD ramped from 0 V in 1, 11 and 100 us and dipped from 1.62 V to 1.3 V for 100 ns, 1 us and 10 us, at 0.4 V and VDD-0.4 V into 150 pF with 5 kOhm | at most 50 | 16.376 | mV | fast | 0.99063 | 16.376 | met on the schematic | extracted core |
-| PAD within 1 mV of its final value after the same ramps and dips, timed from the end of the ramp or dip | at most 20 | 15.037 | us | slow | 0 | 15.037 | met on the schematic | extracted core |
+| PAD past its final value with EN tied to VDD, VDD ramped from 0 V in 1, 11 and 100 us and dipped from 1.62 V to 1.3 V for 100 ns, 1 us and 10 us, at 0.4 V and VDD-0.4 V into 150 pF with 5 kOhm | at most 50 | 23.161 | mV | fast | 0.9955 | 23.161 | met on the schematic | extracted core |
+| PAD within 1 mV of its final value after the same ramps and dips, timed from the end of the ramp or dip | at most 20 | 15.043 | us | slow | 0 | 15.043 | met on the schematic | extracted core |
 <!-- specification end -->
 
 ## Main curves
 
 <!-- curves begin -->
-From `make model-map` and `make datasheet` on commit 3db1e76: transistors on the extracted core, the model dotted or drawn as lines where it covers the curve.
+From `make model-map` and `make datasheet` on commit bbbe781: transistors on the extracted core, the model dotted or drawn as lines where it covers the curve.
 <!-- curves end -->
 
 Peaking against load capacitance at VDD/2, from 1 pF to 10 nF, is shown with the model's map as lines and transistor runs as points. The shaded band is the binding range.
@@ -93,7 +93,7 @@ The unloaded closed-loop output impedance is inductive below the outer crossover
 These come from the datasheet benches (`make datasheet`), run on the extracted core at every corner, and from a mismatch run of 200 samples at typical on the schematics, since the mismatch bench probes the output device by its schematic name. Recovery is timed from the release of PAD, forced 0.5 V past a rail from 1 Ohm for 20 us, until PAD stays within 5 mV of its target. Settling is timed from the source edge of a 0.4 V to VDD-0.4 V step until PAD stays within 1 mV of its final value. Disabled currents are taken with EN low and PAD held at VDD/2, and a negative pad current flows out of PAD.
 
 <!-- figures begin -->
-From `make datasheet` on commit 3db1e76.
+From `make datasheet` on commit bbbe781.
 
 | Figure | tt | slow | fast | Unit |
 |---|---|---|---|---|
@@ -121,7 +121,7 @@ The model (`nelpad/model.py`) is a nodal small-signal description of the buffer 
 The model row of the specification compares its unloaded closed-loop |Zout| at 100 kHz with the whole buffer's at every corner. In `make model-map` and `make datasheet` on commit e7d4e0d the peaking map, alone, stays within 0.45 dB of the transistors at every load and corner. The parameters are taken with PAD unloaded, and the DC current of 5 kOhm moves the output pair away from that operating point, so with 5 kOhm the map differs by up to 0.95 dB up to 3.3 nF and by 2.4 dB at 10 nF (tt). The model leaves out the bias cell's own supply dependence, which sets the rejection of VSS below 1 kHz at slow (65.8 dB on transistors at 100 Hz against 75.2 dB in the model). The model also splits the supply rejection by block. At 1 MHz the output pair's own supply transconductance at PAD dominates, because the loop has little gain left there, while the class-AB injection into the two drive nodes cancels between the sides.
 
 <!-- model begin -->
-From `make check` and `make model-map` on commit 3db1e76.
+From `make check` and `make model-map` on commit bbbe781.
 
 | Corner | Model against transistors, Zout at 100 kHz (%) |
 |---|---|
@@ -129,7 +129,7 @@ From `make check` and `make model-map` on commit 3db1e76.
 | slow | 0.03 |
 | fast | 1.79 |
 
-Peaking map against transistors at VDD/2 (make model-map, commit 3db1e76):
+Peaking map against transistors at VDD/2 (make model-map, commit bbbe781):
 
 | Load (pF) | Load resistor | tt model / transistors (dB) | slow model / transistors (dB) | fast model / transistors (dB) |
 |---|---|---|---|---|
