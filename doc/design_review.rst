@@ -283,7 +283,7 @@ Correction range
 Crossings
 ---------
 
-``make crossings`` on commit 047f45c runs each block's shortest bench and the function bench on the schematics (the drawn cells without their wire loads) at the crossings of ``benches/crossings.toml``. The loop-gain and step benches were added at the passive crossings on commit c6a2cbd. Every block works at every crossing, and the function row holds everywhere. The output-stage block bench has no parallel path, so its overshoot is larger than the buffer's.
+``make crossings`` on commit 047f45c runs each block's shortest bench and the function bench on the schematics (the drawn cells without their wire loads) at the crossings of ``benches/crossings.toml``. The loop-gain and step benches were added at the passive crossings on commit c6a2cbd. The table is from commit 047f45c, before the supply-good cell; on that commit every block worked at every crossing and the function row held everywhere. With that cell, the buffer is never released at sf, 1.62 V, -40 C, because the detector's rising threshold lies above 1.62 V there, so the function row fails at that crossing. The crossings configuration has no bench of the supply-good cell, and no crossings run with the cell is recorded here. The output-stage block bench has no parallel path, so its overshoot is larger than the buffer's.
 
 .. list-table::
    :header-rows: 1
@@ -296,7 +296,7 @@ Crossings
      - output-stage bench Iq
      - FB pole
    * - sf, 1.62 V, -40 C
-     - 0.19 mV
+     - fails: never released
      - 5.30 uS / 4.4%
      - 125 kHz
      - 0.950

@@ -1,6 +1,6 @@
 # Enable, supply-good and release
 
-NELPAD is switched on by its EN pin and by the supply. The pin must be trustworthy as a reference from the moment it is enabled, so every mode change is judged by what PAD does on the way: PAD may pass its final value by at most 50 mV after an enable, a power-up, a short EN low or a supply dip, at every corner, into 150 pF with 5 kOhm and into 10 pF alone. This note describes how the buffer is released, and what changed from the first two builds. The signal path, its budgets and the reasons for it are in the README and the design review.
+NELPAD is switched on by its EN pin and by the supply. The pin must be trustworthy as a reference from its release, so every mode change is judged by what PAD does on the way: from the release on, PAD may pass its final value by at most 50 mV after an enable, a power-up, a short EN low or a supply dip, at every corner, into 150 pF with 5 kOhm and into 10 pF alone. Until the release PAD is not driven, and the output's leakage can carry a light load past its final value, so a power-up at fast into 10 pF alone fails this bound before the release. This note describes how the buffer is released, and what changed from the first two builds. The signal path, its budgets and the reasons for it are in the README and the design review.
 
 ## Cells
 
