@@ -283,7 +283,7 @@ Correction range
 Crossings
 ---------
 
-``make crossings`` on commit 047f45c runs each block's shortest bench and the function bench on the schematics (the drawn cells without their wire loads) at the crossings of ``benches/crossings.toml``. The loop-gain and step benches were added at the passive crossings on commit c6a2cbd. The table is from commit 047f45c, before the supply-good cell; on that commit every block worked at every crossing and the function row held everywhere. With that cell, the buffer is never released at sf, 1.62 V, -40 C, because the detector's rising threshold lies above 1.62 V there, so the function row fails at that crossing. The crossings configuration has no bench of the supply-good cell, and no crossings run with the cell is recorded here. The output-stage block bench has no parallel path, so its overshoot is larger than the buffer's.
+``make crossings`` on commit 047f45c runs each block's shortest bench and the function bench on the schematics (the drawn cells without their wire loads) at the crossings of ``benches/crossings.toml``. The loop-gain and step benches were added at the passive crossings on commit c6a2cbd. The table is from commit 047f45c, before the supply-good cell; on that commit every block worked at every crossing and the function row held everywhere. With that cell, the buffer is never released at sf, 1.62 V, -40 C, because the detector's rising threshold lies above 1.62 V there, so the function row fails at that crossing. The start-up bench run at that crossing on commit 4cf869c (benches/crossings.toml's crossing with that bench added for the run, not committed) never sees ENB fall within 30 us in any of its 12 cases, power-up or EN rising, and PAD ends at 0 V into 5 kOhm. The function bench of ``make crossings`` does not show it: it starts from an operating point at full supply, where ngspice finds GOOD high, and tracked within 0.17 mV there on the same commit. The crossings configuration has no bench of the supply-good cell. The output-stage block bench has no parallel path, so its overshoot is larger than the buffer's.
 
 .. list-table::
    :header-rows: 1

@@ -9,7 +9,7 @@ The buffer is stabilised by output impedance shaping (R. van der Zee and F. Most
 | Pin | Type | Function |
 |---|---|---|
 | IN | analog input | signal from the DAC or reference, 0.4 V to VDD-0.4 V |
-| PAD | analog output | the pin, behind the output pair and the clamps; high impedance while EN is low or the supply is below the supply-good threshold, and for the release delay (about 1.8 us) after both are met |
+| PAD | analog output | the pin, behind the output pair and the clamps; high impedance while EN is low or the supply is below the supply-good threshold, and for the release delay after both are met (1.69 us at tt, 2.05 us at slow and 1.45 us at fast from EN rising after a long disable; startup bench on commit 4cf869c) |
 | EN | digital input | enable, active high, 1.8 V CMOS levels |
 | IBIAS | bias input | 10 uA reference current into the pin |
 | VDD | supply | shared with the core logic |

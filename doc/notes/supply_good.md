@@ -24,7 +24,7 @@ Sample 10009 gives the highest thresholds and sample 10013 the lowest at every c
 
 ## Budget
 
-The rising threshold plus three sigma plus the hysteresis must stay under 1.62 V, and the falling threshold less three sigma must stay above 1.35 V. Both hold at every corner.
+The rising threshold plus three sigma plus the hysteresis must stay under 1.62 V, and the falling threshold less three sigma must stay above 1.35 V. Both hold at tt, slow and fast.
 
 | Corner | Rising + 3 sigma + hysteresis (V) | Margin to 1.62 V (mV) | Falling - 3 sigma (V) | Margin to 1.35 V (mV) |
 |---|---|---|---|---|
@@ -68,3 +68,9 @@ From `signoff sim signoff/nelpad.toml blk_supply_good --corner tt,slow,fast -j 3
 With the supply-good cell in the buffer and EN high, ngspice's operating point failed in every bench that starts enabled: Newton iteration, gmin stepping and source stepping all failed, and the transient fallback stopped after its default 10 us, inside X's hold, with PAD 14 to 76 mV from IN and X at X_REF. Runs of single operating points on copies of the netlists traced it to the comparator's hysteresis: without it, or with an ideal GOOD, gmin stepping completes as it did before. Along a gmin or source step the comparator crosses its bistable window, and with EN high the whole buffer is released at that step, which the solver cannot follow. Gating the hysteresis with GOOD, with MEM, or a nodeset on the comparator output did not help.
 
 The configuration now sets a 40 us transient fallback in sign-off's start-up file (`optran 1 1 1 50n 40u 0`), long enough for the release delay and X's hold to run out, so that every bench starts from a settled buffer (PAD within 0.2 mV of IN at typical in a single run). Benches that start disabled converge as before. Sign-off notes where a bench's operating point came from the fallback.
+
+## At a skewed process
+
+The argument for a corner-flat threshold holds only where NMOS and PMOS move together. The comparator trips where the grounded-gate PMOS carries the current that the NMOS sink mirrors from IBIAS, and that point moves with the skew between NMOS and PMOS. At sf, 1.62 V, -40 C, a crossing of benches/crossings.toml, the rising threshold lies above 1.62 V and the buffer is never released after a power-up. The start-up bench run there on commit 4cf869c is in the design review (Crossings). A copy of that run's deck for the 1 us power-up (150 pF with 5 kOhm, IN at VDD/2), with GOOD saved, shows GOOD at most 16 mV in 30 us and ENB high at the end.
+
+Fix: none made. The specification does not bind its rows at skewed process, so the case stands in signoff/pending (crossing_sf_1v62_cold_never_released) and is not mended.
